@@ -1,0 +1,159 @@
+"""ESTRA loop stability bench."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, os.getcwd())
+
+from estra import bench, loopgain, ngspice
+from estra.loopgain import LoopError, NetlistError
+from estra.ngspice import log
+
+INSTANCES = ["xlpf.xota1", "xlpf.xota2"]
+
+# One loop a line. "inside" is the path below the op-amp ("." for the op-amp itself),
+# nets are comma-separated, a pair's load terminals are split by "/", and "outside"
+# breaks an op-amp port from the network around it. "-" marks loads not yet given.
+LOOPS = """
+# name    group  break   inside  nets        load terminals
+diff      diff   dm      .       outp,outn   outside
+cmfb      cm     single  .       cmfb        xmcmp1:g,xmcmp2:g
+auxp      aux    dm      .       gcn1,gcn2   xmcn1:g/xmcn2:g
+auxpcm    aux    cm      .       x1,x2       xauxp:x1/xauxp:x2
+auxn      aux    dm      .       gcp1,gcp2   xmcp1:g/xmcp2:g
+auxncm    aux    cm      .       y1,y2       xauxn:y1/xauxn:y2
+fvfp      aux    single  xauxp   shunt       xmsh:g
+fregp     aux    single  xauxp   fcas        xmfc:g
+nregp1    aux    single  xauxp   ncas1       xmnc1:g
+nregp2    aux    single  xauxp   ncas2       xmnc2:g
+pregp1    aux    single  xauxp   pcas1       xmpc1:g
+pregp2    aux    single  xauxp   pcas2       xmpc2:g
+fvfn      aux    single  xauxn   shunt       xmsh:g
+fregn     aux    single  xauxn   fcas        xmfc:g
+nregn1    aux    single  xauxn   ncas1       xmnc1:g
+nregn2    aux    single  xauxn   ncas2       xmnc2:g
+pregn1    aux    single  xauxn   pcas1       xmpc1:g
+pregn2    aux    single  xauxn   pcas2       xmpc2:g
+"""
+
+SWEEP = "dec 20 1 10g"
+GROUPS = {"diff": "pm_diff_deg", "cm": "pm_cm_deg", "aux": "pm_aux_deg"}
+
+
+class Entry:
+    def __init__(self, line):
+        fields = line.split()
+        if len(fields) != 6:
+            raise LoopError(f"loop table line '{line}' has {len(fields)} fields, expected 6")
+        self.name, self.group, self.mode, inside, nets, loads = fields
+        if self.group not in GROUPS:
+            raise LoopError(f"loop {self.name}: unknown group '{self.group}'")
+        if self.mode not in ("single", "dm", "cm"):
+            raise LoopError(f"loop {self.name}: unknown break '{self.mode}'")
+        self.inside = "" if inside == "." else inside
+        self.nets = nets.split(",")
+        if loads == "-":
+            self.loads = None
+        elif loads == loopgain.OUTSIDE:
+            self.loads = loopgain.OUTSIDE
+        else:
+            self.loads = [side.split(",") for side in loads.split("/")]
+
+
+def read_table(text):
+    lines = [line.strip() for line in text.splitlines()]
+    return [Entry(line) for line in lines if line and not line.startswith("#")]
+
+
+def loop_label(entry, instance):
+    return f"{entry.name}_{instance.split('.')[-1].removeprefix('x')}"
+
+
+def build(netlist, entry, instance, top="estra_lpf"):
+    """Insert the probes of one table entry into one op-amp instance."""
+    label = loop_label(entry, instance)
+    path = instance + ("." + entry.inside if entry.inside else "")
+    if entry.loads is None:
+        raise LoopError(f"loop {label}: load terminals not given yet")
+    if entry.mode == "single":
+        if len(entry.nets) != 1 or entry.loads == loopgain.OUTSIDE or len(entry.loads) != 1:
+            raise LoopError(f"loop {label}: a single break takes one net and one list of loads")
+        return loopgain.single_loop(netlist, label, path, entry.nets[0], entry.loads[0], top)
+    if entry.loads != loopgain.OUTSIDE and len(entry.loads) != 2:
+        raise LoopError(f"loop {label}: a pair break takes two lists of loads")
+    return loopgain.pair_loop(netlist, label, path, entry.nets, entry.loads, entry.mode, top)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="loop gain and margins of every op-amp loop")
+    parser.add_argument("--loops", help="file holding a loop table in place of the built-in one")
+    args = parser.parse_args()
+
+    setup = bench.Setup()
+    log(f"stability: corner {setup.corner}, run folder {setup.folder}")
+    entries = read_table(Path(args.loops).read_text() if args.loops else LOOPS)
+
+    # break every loop at once, since an idle probe is transparent
+    source = setup.netlist.read_text() + "\n" + setup.top.read_text()
+    netlist = loopgain.Netlist(source, "cells and top level", setup.root)
+    loops, failed = [], {}
+    for instance in INSTANCES:
+        for entry in entries:
+            try:
+                loop = build(netlist, entry, instance)
+            except (LoopError, NetlistError) as error:
+                log(f"stability: {error}")
+                failed[loop_label(entry, instance)] = entry.group
+                continue
+            loop.group = entry.group
+            loops.append(loop)
+            log(f"stability: loop {loop.name} broken with {len(loop.probes)} probe(s)")
+
+    control = ["alter @vsrcp[acmag]=0", "alter @vsrcn[acmag]=0"]
+    for loop in loops:
+        control += loopgain.control_lines(loop, SWEEP, f"loop_{loop.name}")
+    netlist_path = setup.folder / "stability_netlist.spice"
+    netlist_path.write_text(netlist.text())
+    deck = setup.deck("stability.sp", "* ESTRA loop stability", [f".include {netlist_path}"],
+                      control=control)
+    outputs = [f"loop_{loop.name}_{run}.txt" for loop in loops for run in "vi"]
+    log(f"stability: {len(loops)} loops, {2 * len(loops)} AC runs in one ngspice process")
+    ngspice.run_batch(deck, setup.folder, outputs)
+
+    results = {group: {} for group in GROUPS}
+    for name, group in failed.items():
+        results[group][name] = None
+    for loop in loops:
+        voltage = ngspice.read_table(setup.folder / f"loop_{loop.name}_v.txt")
+        current = ngspice.read_table(setup.folder / f"loop_{loop.name}_i.txt")
+        try:
+            margin = loopgain.margins(*loopgain.return_ratio(loop, voltage, current))
+        except LoopError as error:
+            log(f"stability: loop {loop.name}: {error}")
+            results[loop.group][loop.name] = None
+            continue
+        results[loop.group][loop.name] = margin
+        if margin.inverted:
+            log(f"stability: loop {loop.name} starts near -180 deg, another loop runs around its break")
+        bench.figure(f"gain_{loop.name}_db", margin.gain_db)
+        if margin.crosses:
+            log(f"stability: loop {loop.name} crosses 0 dB at {margin.unity_hz / 1e6:.3f} MHz")
+            bench.figure(f"pm_{loop.name}_deg", margin.phase_margin)
+        else:
+            log(f"stability: loop {loop.name} never crosses 0 dB in the sweep, so it has no margin")
+
+    # a group with a dead, missing or unmeasured loop prints nothing, so its row fails
+    for group, figure in GROUPS.items():
+        lowest = loopgain.worst(results[group])
+        if lowest is None:
+            log(f"stability: {figure} withheld, group {group} has no loop or one without a margin")
+            continue
+        name, margin = lowest
+        log(f"stability: {figure} from loop {name}")
+        bench.figure(figure, margin.phase_margin)
+
+
+if __name__ == "__main__":
+    bench.run(main)

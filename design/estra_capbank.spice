@@ -1,0 +1,49 @@
+* ESTRA integrator capacitor bank
+
+.subckt estra_capbank out vg b0 b1 b2 b3 vdd vss
+
+* fixed part, 7.50 pF
+* Bottom plate on the op-amp output, so its substrate parasitic loads a driven node instead of the virtual ground.
+xcfix vg out sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
+
+* binary units of 0.40 pF each (14 x 14 um)
+xc0a out n0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc1a out n1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc1b out n1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc2a out n2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc2b out n2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc2c out n2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc2d out n2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc3a out n3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc3b out n3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc3c out n3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc3d out n3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc3e out n3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc3f out n3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc3g out n3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc3h out n3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* switches at the virtual ground, isolated p-well tied to vg
+* Ron is 15.6 kohm um at ss, 1.62 V, -40 C with L = 1 um, so W scales with the unit count for Ron x C near 0.8 ns.
+xs0 n0 b0 vg vg sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs1 n1 b1 vg vg sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs2 n2 b2 vg vg sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xs3 n3 b3 vg vg sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* isolated p-well to deep n-well, deep n-well tied to vdd
+* The kit's pw2dn diode stalls the transient at a low supply during the ramp, so its 0.9 V reverse-bias
+* capacitance for a 300 um2 well (about 0.1 pF) is placed as an estimate instead.
+cdw vg vdd 100f
+
+* plate parasitics, estimated
+* The MIM model has no bottom-plate capacitance, so about 2 % of each plate's capacitance is placed to substrate.
+cpfix out vss 150f
+cp0 n0 vss 8f
+cp1 n1 vss 16f
+cp2 n2 vss 32f
+cp3 n3 vss 64f
+
+* wire estimates
+cwvg vg vss 15f
+
+.ends estra_capbank

@@ -1,0 +1,1 @@
+"""ESTRA measurement code."""

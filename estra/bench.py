@@ -1,0 +1,112 @@
+"""Command bench set-up."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from estra import loopgain, ngspice, trim
+from estra.ngspice import log
+
+DEFAULT_PARAMS = ".param trim1=6 trim2=6 vamp=0 ftone=100k"
+TRIM_SWEEP = "dec 100 10k 10meg"
+TEMPERATURE_TOLERANCE = 0.05
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Setup:
+    """What signoff hands a command bench, read from its environment."""
+
+    def __init__(self, environment=None):
+        environment = os.environ if environment is None else environment
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                   if not environment.get(name)]
+        if missing:
+            raise BenchError(f"not started by signoff, {', '.join(missing)} unset")
+        self.header = Path(environment["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
+        self.folder = Path(environment["SIGNOFF_DIR"]).resolve()
+        self.corner = environment.get("SIGNOFF_CORNER", "unknown")
+        self.temperature = float(environment.get("SIGNOFF_TEMP") or 27)
+        self.root = Path.cwd()
+        self.top = self.root / "design" / "estra_lpf.spice"
+        self.fixture = self.root / "benches" / "fixture.spice"
+        for path in (self.header, self.netlist, self.top, self.fixture):
+            if not path.is_file():
+                raise BenchError(f"{path} missing")
+        ngspice.prepare_folder(self.folder)
+
+    def deck(self, name, title, netlist_lines=None, extra=(), control=None):
+        """Write a filter deck: header, cells, top level, supply, fixture and extras."""
+        if netlist_lines is None:
+            netlist_lines = [f".include {self.netlist}", f".include {self.top}"]
+        lines = [title, f".include {self.header}"] + list(netlist_lines)
+        lines += ["vdd vdd 0 {vdd}", DEFAULT_PARAMS, f".include {self.fixture}"]
+        lines += list(extra)
+        if control is not None:
+            lines += [".control", "set num_threads=1"] + list(control) + [".endc"]
+        lines.append(".end")
+        path = self.folder / name
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+
+def figure(name, value, digits=5):
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def ac_at(session, name, code, temperature):
+    """AC sweep of the filter at a code and temperature, returning its corner frequency."""
+    output = f"{name}.txt"
+    (session.folder / output).unlink(missing_ok=True)
+    session.run([
+        f"alterparam trim1={code}",
+        f"alterparam trim2={code}",
+        "reset",
+        f"option temp={temperature}",
+        f"ac {TRIM_SWEEP}",
+        "let re = real(v(outp,outn))",
+        "let im = imag(v(outp,outn))",
+        "let tsense = real(v(tsense))",
+        *ngspice.wrdata_lines(output, ["re", "im", "tsense"]),
+        "destroy all",
+    ], outputs=[output])
+
+    table = ngspice.read_table(session.folder / output, ["frequency", "re", "im", "tsense"])
+    check_temperature(table, temperature, name)
+    corner = trim.corner_frequency(table["frequency"], trim.magnitude_db(table))
+    log(f"{name}: code {code}, corner {corner / 1e6:.4f} MHz")
+    return corner
+
+
+def check_temperature(table, temperature, name):
+    sensed = ngspice.sensed_temperature(table)
+    log(f"{name}: analysis ran at {sensed:.2f} C (asked for {temperature:g} C)")
+    if abs(sensed - temperature) > TEMPERATURE_TOLERANCE:
+        raise BenchError(f"{name}: ran at {sensed:.2f} C, not {temperature:g} C")
+
+
+def trim_procedure(session):
+    """One AC sweep at 27 C and the default code, and the code for both integrators."""
+    default = ac_at(session, "ac_default_27c", trim.DEFAULT_CODE, 27)
+    code, clipped = trim.pick_code(default)
+    expected = trim.predicted_frequency(default, code)
+    log(f"trim: code {code} for both integrators, expected corner {expected / 1e6:.4f} MHz")
+    if clipped:
+        log("trim: the wanted code lies outside 0 to 15 and was clipped")
+    return default, code
+
+
+def run(main):
+    """Run a bench's main and turn a failure into a message and a non-zero exit."""
+    try:
+        main()
+    except (BenchError, ngspice.SimulationError, ngspice.OutputError, trim.TrimError,
+            loopgain.LoopError, loopgain.NetlistError) as error:
+        log(f"FAILED: {error}")
+        sys.exit(1)

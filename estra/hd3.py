@@ -1,0 +1,50 @@
+"""HD3 and gain of the 100 kHz tone."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from estra.ngspice import OutputError, log, read_table
+from estra.spectrum import SpectrumError, distortion
+
+
+def measure(path, tone=100e3, periods=5):
+    table = read_table(path, ["time", "vout", "vin"])
+    output = distortion(table["time"], table["vout"], tone, periods)
+    source = distortion(table["time"], table["vin"], tone, periods)
+    return {
+        "hd3_dbc": output["hd3_dbc"],
+        "hd2_dbc": output["hd2_dbc"],
+        "gain_db": 20 * math.log10(output["amplitude"] / source["amplitude"]),
+        "vout_amplitude": output["amplitude"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="HD3 and gain from a wrdata transient")
+    parser.add_argument("file", help="wrdata file with columns time, vout, vin")
+    parser.add_argument("--tone", type=float, default=100e3, help="tone frequency in Hz")
+    parser.add_argument("--periods", type=int, default=5, help="whole periods at the end")
+    args = parser.parse_args(argv)
+
+    # resolve a bare name against the run folder, because post scripts start in the project root
+    path = Path(args.file)
+    if not path.exists() and not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / path
+
+    log(f"hd3: reading {path}, last {args.periods} periods of {args.tone:g} Hz")
+    try:
+        result = measure(path, args.tone, args.periods)
+    except (OutputError, SpectrumError) as error:
+        log(f"hd3: {error}")
+        return 1
+    log(f"hd3: output amplitude {result['vout_amplitude']:.4g} V, hd2 {result['hd2_dbc']:.1f} dBc")
+    print(f"hd3_dbc = {result['hd3_dbc']:.3f}")
+    print(f"gain_db = {result['gain_db']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+"""Corner frequency and trim code."""
+
+import math
+
+import numpy as np
+
+TARGET_HZ = 1.00e6
+CFIX_PF = 7.5
+DC_PF = 0.40
+DEFAULT_CODE = 6
+CODES = 16
+HALF_POWER_DB = 10 * math.log10(2)
+
+
+class TrimError(ValueError):
+    pass
+
+
+def capacitance_pf(code):
+    return CFIX_PF + code * DC_PF
+
+
+def magnitude_db(table):
+    """Magnitude in dB from re/im or mag columns of an AC table."""
+    if "re" in table and "im" in table:
+        magnitude = np.hypot(table["re"], table["im"])
+    elif "mag" in table:
+        magnitude = np.abs(table["mag"])
+    else:
+        raise TrimError(f"AC table needs columns re and im, or mag (has {', '.join(table)})")
+    if np.any(magnitude <= 0):
+        raise TrimError("AC magnitude is zero at some frequency")
+    return 20 * np.log10(magnitude)
+
+
+def corner_frequency(frequency, gain_db):
+    """-3 dB frequency against the lowest-frequency gain, interpolated on a log axis."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if frequency.shape != gain_db.shape or len(frequency) < 2:
+        raise TrimError("frequency and gain must be equal-length vectors of two or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain_db))):
+        raise TrimError("AC response holds NaN")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise TrimError("frequencies must be positive and rising")
+
+    level = gain_db[0] - HALF_POWER_DB
+    below = np.nonzero(gain_db < level)[0]
+    if len(below) == 0:
+        raise TrimError(f"response never falls 3 dB below {gain_db[0]:.3f} dB "
+                        f"up to {frequency[-1]:.4g} Hz")
+    index = below[0]
+    if index == 0:
+        raise TrimError("response starts below its own reference")
+
+    x0, x1 = math.log10(frequency[index - 1]), math.log10(frequency[index])
+    y0, y1 = gain_db[index - 1], gain_db[index]
+    return 10 ** (x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+
+
+def pick_code(f3db_default, target=TARGET_HZ, default_code=DEFAULT_CODE):
+    """Nearest code that moves the corner to the target, and whether it was clipped."""
+    if not (f3db_default > 0 and math.isfinite(f3db_default)):
+        raise TrimError(f"bad corner frequency {f3db_default}")
+    wanted_pf = capacitance_pf(default_code) * f3db_default / target
+    exact = (wanted_pf - CFIX_PF) / DC_PF
+
+    # round half up so that a tie never depends on the float's parity
+    code = math.floor(exact + 0.5)
+    clipped = code < 0 or code > CODES - 1
+    return min(max(code, 0), CODES - 1), clipped
+
+
+def predicted_frequency(f3db_default, code, default_code=DEFAULT_CODE):
+    return f3db_default * capacitance_pf(default_code) / capacitance_pf(code)
+
+
+def error_pct(frequency, target=TARGET_HZ):
+    return (frequency / target - 1) * 100
