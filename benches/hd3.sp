@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-5
+option reltol=1e-4
 
 * ten periods, the last five analysed
 tran 2n 100u 0 5n

@@ -6,3 +6,33 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 
 - 2026-12-24, startup bench at tt: the transient stopped with "timestep too small" on the supply branch at 0.86 us of the 10 us ramp (supply near 0.16 V). Cause: the kit's p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn) on each bank's summing node. Fix: the bank carries that junction as an estimated 100 fF capacitor to vdd, its value at 0.9 V reverse bias for a 300 um2 well, taken from an AC run of the kit's diode.
 - 2026-12-24, opamp_gain bench with the stand-in op-amp: OTA1's gain read with a 1 Mohm excitation into its own summing nodes gave vid1 of 2e-12 V. Cause: at DC the second integrator forces OTA1's output to zero, so any excitation of OTA1 alone leaves its input at round-off. Fix: the excitation goes into OTA2's summing nodes, which puts about 16 mV on OTA1's output, and OTA2's gain is also read with the input driving the filter.
+
+## Op-amp core
+
+- 2026-12-24, first sizing at tt: output common mode 55 mV above vcm. The fixed loads carried 41.5 uA against a 124 uA tail because the mirrors' output resistances differ, and the CMFB's transconductance is only about 0.19 mS per side. Fix: the split ratio between the fixed loads and the CMFB-steered devices was re-centred. Steering twice the current with L = 0.5 um split devices made the offset worse (0.920 V at tt, 0.949 V at slow_cold) and raised the slow_cold 1/f corner to 63 kHz, so it was reverted. The remaining +25 mV at slow_cold and -20 mV at fast_hot is open (the startup bench's vocm_v shows it).
+- 2026-12-24, CMFB pair at slow_cold: 17 mV below saturation. A standard PMOS diode needed 1.29 V of Vsg and pulled cmfb to 0.33 V. Fix: lvt diodes and lvt split devices put cmfb near 0.86 V.
+- 2026-12-24, noise at tt: 8.27 nV/rtHz input-referred with a 120 uA tail and W = 40 um inputs, over the 8 nV/rtHz budget. The kit's input devices behave like a noise factor of about 1.6. Fix: 150 uA tail and W = 100 um inputs, 6.9 nV/rtHz.
+- 2026-12-24, split devices at fast_hot: 0.075 to 0.093 V above saturation. Fix: widened to W = 80 um.
+- 2026-12-24, compensation: crossover and margin swing with the nulling resistor, because the zero depends on the small difference between Rz and 1/gm2. l = 7.7 um crossed at 48 MHz at slow_cold and l = 5.5 um left 50 deg at fast_hot. Fix: l = 7.2 um (1.37 kohm), 39.1 MHz and 63.7 deg at the two extremes in the integrator test.
+- 2026-12-24, open-loop output-stage HD3 at slow_cold: -41.4 dBc with a W = 60, L = 1 output PMOS against the plan's -46 dBc. The cause is top headroom (-51.9 dBc with the supply forced to 1.8 V at slow_cold). A lower-Vsg device raises l1 at fast_hot (W = 20, L = 0.35 put l1 at 1.534 V and left MCP 0.067 V of margin). W = 30, L = 0.5 gives -43.1 dBc. The closed-loop hd3 row is what the specification judges, and it is read by the hd3 bench at every corner.
+- 2026-12-24, vrefy replica at the edge of saturation: one mismatch sample moved vrefy by +36 mV. Fix: the replica runs in triode, +7 mV.
+- 2026-12-24, false operating point: the first start-up aid, an absolute-threshold detector tripping at 0.37 to 0.61 V, left the whole filter's DC operating point at tt with the outputs at 0.42 V and the pull-down half on, because OTA2's inputs sit at OTA1's output level and the input pairs take their tail current only above about 0.7 V. Fix: a comparator referenced to vcm, tripping at an output common mode of 0.67 to 0.71 V. Without the pull-down the outputs stay dead near 0.05 V at slow_cold.
+
+## Auxiliary amplifiers
+
+- 2026-12-24, AuxP sensed node 31 mV below vref. The CASFVF replica's drain sat at 0.27 V while the input devices' drains sat at 0.83 V, and the mirror ratios drifted with Vds. Fix: the replica's drain is held at the folding-node level by a regulated copy of the cascode branch, which brings the offset under 1 mV.
+- 2026-12-24, AuxP load stack: 0.077 to 0.095 V above saturation, with about 0.32 V between vdd and the MCN gate at slow_cold. Fix: xmp1 widened from 40 to 120 um and xmpc1 from 20 to 90 um, load reference drop 0.17 V. The margins stay near 0.10 V because the resistor drop moves the wrong way over the resistor corners.
+- 2026-12-24, nested-pair types: a PMOS pair cannot sense a node 0.17 to 0.33 V below vdd and an NMOS pair cannot sense 0.24 V. The pair type follows the sensed node's level, so both PMOS cascodes are regulated by NMOS pairs and AuxN's NMOS cascode by a PMOS pair.
+- 2026-12-24, nested pairs under-margined (0.069 V on AuxP's pcas pair, 0.012 V on AuxN's ncas tail, 0.057 V on AuxN's pcas pair). Fix: a long standard NMOS pair lifted by body effect, a W = 4, L = 1 standard PMOS pair and short L = 0.35 lvt PMOS cascodes.
+- 2026-12-24, aux loop crossover 28.6 MHz with 100 fF on the output and 3 uA per input device. Fix: more input current.
+- 2026-12-24, nested loops at 60 to 100 MHz made a doublet beside the aux crossover and cut its margin to 36 deg. Fix: tails of 0.5 to 2 uA and 50 fF MIM on each pair output put them at 5 to 14 MHz.
+- 2026-12-24, CASFVF loop: 1 deg at 98 MHz. Shunt capacitors of 0.4 and 1 pF gave 37 and 48 to 54 deg. Fix: 1.8 pF, 56 to 71 deg. Narrowing AuxP's shunt device put xmfc in triode at slow_cold, so AuxP relies on the capacitor alone.
+- 2026-12-24, a single-side break hid the differential mode of the pair of aux loops, which couple through node p. With p held the first cut had 22 to 25 deg (AuxN) and 36 deg (AuxP). Fix: shorter inputs (L = 0.5 um), a narrower AuxP xmnc1, 8 uA in AuxN's cascodes, 56 to 61 deg. The stability bench breaks each aux pair in differential and in common mode.
+
+## Measurement code
+
+- 2026-12-24, the one-process ngspice session hung at random because select() cannot see text that Python had already buffered. Fix: the session reads the raw pipe.
+- 2026-12-24, Tian's formula: one current ratio had its sign swapped. The loaded-loop test caught it (1500 read for 750). Fix: the ratio reads Ia/Ib.
+- 2026-12-24, an ideal driver in a test loop divided by zero. Fix: the formula is written without fractions, so T falls back to the voltage-injection ratio.
+- 2026-12-24, a common-mode break at the op-amp outputs read about -390 dB on the stand-in filter and never crossed 0 dB, as the review predicted. The bench breaks the common-mode loop at cmfb.
+- 2026-12-24, signoff also reads stderr for figures, so progress lines never contain an equals sign.
