@@ -1,0 +1,40 @@
+#!/usr/bin/env bash
+# Crossing runs
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+config=crossings/estra-crossings.toml
+corners="fast_hot_low_supply slow_devices_low_passives fast_devices_high_passives"
+benches="opamp_gain trim startup startup_dead stability hd3 noise"
+summary=build/crossings/summary.txt
+mkdir -p build/crossings
+: > "$summary"
+status=0
+
+# run each bench at each crossing, one after another
+for corner in $corners; do
+  for bench in $benches; do
+    echo "crossings: $bench at $corner" >&2
+    out=build/crossings/$bench-$corner
+    if ! signoff sim "$config" "$bench" --corner "$corner" --samples 0 --out "$out" > "$out.txt" 2>&1; then
+      status=1
+    fi
+    grep -E '^row ' "$out.txt" | sed "s/^/$bench: /" >> "$summary"
+    grep -qE '^row ' "$out.txt" || { echo "$bench: no row printed at $corner" >> "$summary"; status=1; }
+  done
+done
+
+# HD3 with codes 0 and 15 where the switches are weakest and strongest
+for corner in slow_cold fast_hot; do
+  echo "crossings: hd3 at codes 0 and 15, $corner" >&2
+  out=build/crossings/hd3_code-$corner
+  signoff sim "$config" hd3_code --corner "$corner" --at code=0,15 --out "$out" > "$out.txt" 2>&1 || status=1
+  grep -E '^hd3_code ' "$out.txt" >> "$summary" || { echo "hd3_code: no figure at $corner" >> "$summary"; status=1; }
+  awk '/^hd3_code /{for(i=1;i<=NF;i++) if($i ~ /^hd3_dbc=/){split($i,a,"=");v=a[2]+0; if(v>-66) bad=1}} END{exit bad}' "$out.txt" || { echo "hd3_code: missed -66 dBc at $corner" >> "$summary"; status=1; }
+done
+
+# show every row, missed ones first
+grep -E 'missed|not measured|no row|no figure' "$summary" || true
+grep -cE 'met on' "$summary" | sed 's/^/rows met: /'
+grep -E 'missed|not measured|no row|no figure' "$summary" >/dev/null && status=1
+exit $status

@@ -7,6 +7,9 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 - 2026-12-24, startup bench at tt: the transient stopped with "timestep too small" on the supply branch at 0.86 us of the 10 us ramp (supply near 0.16 V). Cause: the kit's p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn) on each bank's summing node. Fix: the bank carries that junction as an estimated 100 fF capacitor to vdd, its value at 0.9 V reverse bias for a 300 um2 well, taken from an AC run of the kit's diode.
 - 2026-12-24, opamp_gain bench with the stand-in op-amp: OTA1's gain read with a 1 Mohm excitation into its own summing nodes gave vid1 of 2e-12 V. Cause: at DC the second integrator forces OTA1's output to zero, so any excitation of OTA1 alone leaves its input at round-off. Fix: the excitation goes into OTA2's summing nodes, which puts about 16 mV on OTA1's output, and OTA2's gain is also read with the input driving the filter.
 
+- 2026-12-24, hd3 bench: with reltol = 1e-5 the operating point failed gmin and source stepping at tt and came only from ngspice's transient fallback. Fix: reltol = 1e-4, where true gmin stepping converges. HD3 at tt moved from -101.0 to -102.5 dBc, far below the -66 dBc limit, so the looser tolerance does not decide the row.
+- 2026-12-24, startup_dead bench: with only an initial condition of 0 V on the outputs, the filter recovered during the supply ramp and the bench never reached the dead state (outputs at 0.87 to 0.89 V before the input ramp). Fix: bench switches hold every op-amp output at 0 V until 31 us, after the input common mode has risen. With the op-amp's start-up pull-down removed in a scratch copy, the outputs then stay at 6 mV at slow_cold and the settle measurement fails, so the bench shows the case.
+
 ## Op-amp core
 
 - 2026-12-24, first sizing at tt: output common mode 55 mV above vcm. The fixed loads carried 41.5 uA against a 124 uA tail because the mirrors' output resistances differ, and the CMFB's transconductance is only about 0.19 mS per side. Fix: the split ratio between the fixed loads and the CMFB-steered devices was re-centred. Steering twice the current with L = 0.5 um split devices made the offset worse (0.920 V at tt, 0.949 V at slow_cold) and raised the slow_cold 1/f corner to 63 kHz, so it was reverted. The remaining +25 mV at slow_cold and -20 mV at fast_hot is open (the startup bench's vocm_v shows it).
