@@ -22,7 +22,9 @@ xmfs fold pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.5
 xmfc shunt fcas fold vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of xmpc1
 xmfn shunt ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ copy of xmn1, leaves the input current in xmr
 xmsh p shunt vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 25 uA, narrow for low gm because p has room above vss
-xcs shunt vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds the follower crossover near 20 MHz
+* Keep the follower crossover well below the common-mode loop crossover (30 to 40 MHz). Node p
+* softens above the follower crossover, and the common-mode loop loses up to 40 deg around it.
+xcs shunt vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5.0 pF, follower crossover near 8 MHz
 
 * regulate fold to reffold
 xmfa fmir reffold ftail vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long standard device, body effect lifts Vgs above Vsg(xmfc)
@@ -77,5 +79,8 @@ xmnm2 nmir2 nmir2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd
 xmno2 ncas2 nmir2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnt2 ntail2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn2 ncas2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* load the outputs
+xcg g1 g2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF across the outputs, slows the differential loop and leaves the common-mode loop alone
 
 .ends estra_auxn

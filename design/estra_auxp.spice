@@ -22,7 +22,9 @@ xmfs fold ibias vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.5
 xmfc shunt fcas fold vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of xmnc1
 xmfp shunt pbias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ copy of xmp1, leaves the input current in xmr
 xmsh p shunt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 30 uA, wide because p sits only 0.36 V under vdd at slow_cold
-xcs shunt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds the follower crossover near 25 MHz
+* Keep the follower crossover well below the common-mode loop crossover (50 to 70 MHz). Node p
+* softens above the follower crossover, and the common-mode loop loses up to 40 deg around it.
+xcs shunt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5.0 pF, follower crossover near 11 MHz
 
 * regulate fold to reffold
 xmfa fmir reffold ftail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak-inversion lvt, the tail fits under 0.7 V
@@ -74,5 +76,8 @@ xmpb2 pcas2 c2 ptail2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd
 xmpm2 pmir2 pmir2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpo2 pcas2 pmir2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpt2 ptail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* load the outputs
+xcg g1 g2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF across the outputs, halves the differential crossover and leaves the common-mode loop alone
 
 .ends estra_auxp

@@ -3,15 +3,15 @@
 .subckt estra_bias ibias ib1 ib2 vdd vss
 
 * input diode
-* long L for output resistance and 0.1 % matching at 10 uA, Vgs about 0.75 V at tt
-xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* long L for output resistance, wide for a low saturation voltage, because each op-amp's bias pin sits only 0.31 V above vss at slow_cold
+xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * one 10 uA copy to each op-amp
-xm1 ib1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 ib2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 ib1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2 ib2 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * gate line filter
-* 2 pF against the diode's 1/gm of about 10 kohm keeps supply and substrate noise off the mirrors above 10 MHz
+* 2 pF against the diode's 1/gm of about 5 kohm keeps supply and substrate noise off the mirrors above 10 MHz
 xcf ibias vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * wire estimates

@@ -3,11 +3,11 @@
 .subckt estra_opamp inp inn outp outn vcm ibias vdd vss
 
 * local bias
-xmb0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode on the pin, l=2 for mirror accuracy
-xmb1 auxp_bias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into AuxP
-xmb2 auxn_bias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into AuxN
-xmb3 nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into the NMOS diode
-xmb4 vrefx ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA through xrx
+xmb0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA diode on the pin, W=16 keeps the pin at 0.31 V or more at slow_cold for the bias mirror below; l=2 for mirror accuracy
+xmb1 auxp_bias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA into AuxP
+xmb2 auxn_bias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA into AuxN
+xmb3 nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA into the NMOS diode
+xmb4 vrefx ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA through xrx
 xmn0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 uA/um, the density of every NMOS sink
 
 * load gate bias
@@ -44,15 +44,17 @@ xauxp x1 x2 gcn1 gcn2 vrefx auxp_bias vdd vss estra_auxp
 xauxn y1 y2 gcp1 gcp2 vrefy auxn_bias vdd vss estra_auxn
 
 * second stage
-xmo1 outp l1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ l1 from 0.73 V (slow_cold) to 1.42 V (fast_hot), short l for HD3 at the top of the swing
-xmo2 outn l2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmk1 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 150 uA, vdsat near 0.13 V under a 0.6 V output minimum
-xmk2 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xmo1 outp l1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 300 uA for gm2 near 1.7 mS at fast_hot, l1 from 0.74 V (slow_cold) to 1.44 V (fast_hot), short l for HD3
+xmo2 outn l2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmk1 outp nbias vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ 300 uA, vdsat near 0.13 V under a 0.6 V output minimum
+xmk2 outn nbias vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
 * miller compensation
-xrz1 l1 zc1 vss sky130_fd_pr__res_high_po w=2 l=7.2 $ 1.37 kohm, zero near the output pole at fast_hot
-xrz2 l2 zc2 vss sky130_fd_pr__res_high_po w=2 l=7.2
-xcc1 zc1 outp sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ 7.0 pF, crossover 26 to 39 MHz in the integrator
+* Rz falls at fast_hot while 1/gm2 rises, so the zero is placed for that corner. A larger Rz
+* leaves OTA1's loop flat near 0 dB from 30 to 150 MHz at slow_cold.
+xrz1 l1 zc1 vss sky130_fd_pr__res_high_po w=2 l=4.6 $ 0.95 kohm at tt, 0.24 kohm above 1/gm2 at fast_hot
+xrz2 l2 zc2 vss sky130_fd_pr__res_high_po w=2 l=4.6
+xcc1 zc1 outp sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ 7.0 pF, crossover 26 to 54 MHz in the filter
 xcc2 zc2 outn sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 
 * common-mode sense

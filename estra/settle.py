@@ -12,6 +12,7 @@ COMMON_MODE = 0.9
 COMMON_MODE_TOLERANCE = 0.05
 STEADY_SPAN = 5e-6
 STEADY_TOLERANCE = 0.5e-3
+MINIMUM_RECORD = 40e-6
 
 
 class SettleError(ValueError):
@@ -31,18 +32,24 @@ def settling_time(time, positive, negative, start):
     if not time[0] <= start < time[-1]:
         raise SettleError(f"start {start:g} s lies outside the record")
 
+    # demand a record well past the 20 us start-up limit, since an unsettled record is reported as its length
+    if time[-1] - start < MINIMUM_RECORD:
+        raise SettleError(f"record ends {(time[-1] - start) * 1e6:.1f} us after the start, "
+                          f"less than {MINIMUM_RECORD * 1e6:g} us")
+
+    # a common mode that ends outside its band never settled, so the record after start is a lower bound
+    common = 0.5 * (positive + negative)
+    if abs(common[-1] - COMMON_MODE) > COMMON_MODE_TOLERANCE:
+        log(f"settle: output common mode ends at {common[-1]:.4f} V, more than 50 mV from 0.9 V, "
+            f"so the outputs never settled and the whole record after the start is given")
+        return float(time[-1] - start)
+
     # demand a steady end, or the final values mean nothing
     tail = time >= time[-1] - STEADY_SPAN
-    if time[-1] - start < 2 * STEADY_SPAN:
-        raise SettleError("record ends too soon after the start")
     for name, wave in (("outp", positive), ("outn", negative)):
         drift = np.max(np.abs(wave[tail] - wave[-1]))
         if drift > STEADY_TOLERANCE:
             raise SettleError(f"{name} still moves {drift * 1e3:.2f} mV in the last {STEADY_SPAN * 1e6:g} us")
-
-    common = 0.5 * (positive + negative)
-    if abs(common[-1] - COMMON_MODE) > COMMON_MODE_TOLERANCE:
-        raise SettleError(f"output common mode ends at {common[-1]:.4f} V, more than 50 mV from 0.9 V")
 
     # find the last sample after start that breaks a bound
     settled = ((np.abs(positive - positive[-1]) <= OUTPUT_TOLERANCE)

@@ -12,8 +12,8 @@ START = 10e-6
 TAU = 1e-6
 
 
-def record(final_p=1.2, final_n=0.6, step_p=0.5, step_n=-0.3, tau_p=TAU, tau_n=TAU, end=40e-6):
-    time = np.linspace(0, end, 8001)
+def record(final_p=1.2, final_n=0.6, step_p=0.5, step_n=-0.3, tau_p=TAU, tau_n=TAU, end=60e-6):
+    time = np.linspace(0, end, 12001)
     after = np.clip(time - START, 0, None)
     positive = final_p + step_p * np.exp(-after / tau_p)
     negative = final_n + step_n * np.exp(-after / tau_n)
@@ -49,15 +49,24 @@ def test_already_settled_is_zero():
     assert settle.settling_time(time, positive, negative, START) == 0.0
 
 
-def test_common_mode_away_from_reference_fails():
+def test_common_mode_away_from_reference_gives_whole_record():
+    # outputs stuck near 0 V never settle, so the figure is the record after start and misses 20 us
+    time, positive, negative = record(final_p=0.01, final_n=0.005, step_p=0.0, step_n=0.0)
+    seconds = settle.settling_time(time, positive, negative, START)
+    assert seconds == pytest.approx(50e-6, abs=1e-12)
     time, positive, negative = record(final_p=1.3, final_n=0.7)
-    with pytest.raises(SettleError, match="common mode"):
+    assert settle.settling_time(time, positive, negative, START) == pytest.approx(50e-6, abs=1e-12)
+
+
+def test_short_record_fails():
+    time, positive, negative = record(final_p=0.01, final_n=0.005, end=40e-6)
+    with pytest.raises(SettleError, match="less than 40 us"):
         settle.settling_time(time, positive, negative, START)
 
 
 def test_common_mode_band_decides_when_later():
     # the common mode ends 1 mV inside its band, so it enters the band after the outputs reach 2 mV
-    time = np.linspace(0, 40e-6, 8001)
+    time = np.linspace(0, 60e-6, 12001)
     common = 0.949 + 0.2 * np.exp(-np.clip(time - START, 0, None) / TAU)
     positive = common + 0.3
     negative = common - 0.3
@@ -66,7 +75,7 @@ def test_common_mode_band_decides_when_later():
 
 
 def test_moving_end_fails():
-    time, positive, negative = record(tau_p=20 * TAU)
+    time, positive, negative = record(tau_p=30 * TAU)
     with pytest.raises(SettleError, match="still moves"):
         settle.settling_time(time, positive, negative, START)
 

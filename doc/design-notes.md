@@ -21,6 +21,9 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 - 2026-12-24, vrefy replica at the edge of saturation: one mismatch sample moved vrefy by +36 mV. Fix: the replica runs in triode, +7 mV.
 - 2026-12-24, false operating point: the first start-up aid, an absolute-threshold detector tripping at 0.37 to 0.61 V, left the whole filter's DC operating point at tt with the outputs at 0.42 V and the pull-down half on, because OTA2's inputs sit at OTA1's output level and the input pairs take their tail current only above about 0.7 V. Fix: a comparator referenced to vcm, tripping at an output common mode of 0.67 to 0.71 V. Without the pull-down the outputs stay dead near 0.05 V at slow_cold.
 
+- 2026-12-24, pm_differential at fast_hot: 55.5 deg against the 55 deg limit (OTA2, which drives the 4 pF load). At fast_hot gm2 was 0.87 mS, so 1/gm2 (1.15 kohm) had nearly caught up with Rz (1.18 kohm) and the zero had moved out. An output stage at 1.5 times the current with Rz at 1.37 kohm reached 79 deg at fast_hot, but left OTA1's loop flat near 0 dB from 30 to 150 MHz at slow_cold, where Rz - 1/gm2 put the zero at 23 MHz. With a lower Rz (l = 5.6 and 4.6 um) the 1.5 times stage gave 68.9 and 61.9 deg at fast_hot. Fix: the output stage at twice the current (xmo W = 60 um, 300 uA, sinks W = 150 um) and Rz of 0.95 kohm at tt, 76.4 deg at fast_hot. Supply power rose from 2.45 to 3.61 mW at tt.
+- 2026-12-24, op-amp bias pin at slow_cold: the standard pfet_01v8 diode on the ibias pin dropped 1.45 V, so the pin sat at 0.17 V and the bias block's NMOS mirror left saturation (8.9 uA instead of 10 uA). Fix: the local bias mirror is pfet_01v8_lvt, and the pin now sits at 0.59 V (slow_cold), 0.90 V (tt) and 1.20 V (fast_hot).
+
 ## Auxiliary amplifiers
 
 - 2026-12-24, AuxP sensed node 31 mV below vref. The CASFVF replica's drain sat at 0.27 V while the input devices' drains sat at 0.83 V, and the mirror ratios drifted with Vds. Fix: the replica's drain is held at the folding-node level by a regulated copy of the cascode branch, which brings the offset under 1 mV.
@@ -32,6 +35,9 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 - 2026-12-24, CASFVF loop: 1 deg at 98 MHz. Shunt capacitors of 0.4 and 1 pF gave 37 and 48 to 54 deg. Fix: 1.8 pF, 56 to 71 deg. Narrowing AuxP's shunt device put xmfc in triode at slow_cold, so AuxP relies on the capacitor alone.
 - 2026-12-24, a single-side break hid the differential mode of the pair of aux loops, which couple through node p. With p held the first cut had 22 to 25 deg (AuxN) and 36 deg (AuxP). Fix: shorter inputs (L = 0.5 um), a narrower AuxP xmnc1, 8 uA in AuxN's cascodes, 56 to 61 deg. The stability bench breaks each aux pair in differential and in common mode.
 
+- 2026-12-24, pm_auxiliary: 46.3 deg at slow_cold, on AuxP's differential-mode loop. A 100 fF MIM from each aux output to the rail lifted that loop to 71 to 73 deg but dropped AuxP's common-mode loop to 47.4 deg, AuxN's to 51.4 deg and the CASFVF loop to 50.6 deg at fast_hot, because the common-mode crossover fell onto the CASFVF crossover (22 to 26 MHz), where node p goes soft. Fix: a 50 fF MIM between g1 and g2, which loads the differential mode alone, and the CASFVF shunt capacitor raised from 1.8 to 5.0 pF (crossover 7 to 11 MHz). A 3.2 pF shunt capacitor left 59.5 deg with 20 % extra node capacitance against 65.2 deg for 5.0 pF. pm_auxiliary is now 63.8 deg or more.
+- 2026-12-24, AuxP input devices at fast_hot: xmi1, xmi2 and xmr sit 0.052 V above saturation, against the plan's 0.1 V. Lowering the fold reference would help, but the xmnt and xmft tails have only 0.101 V at slow_cold. Open.
+
 ## Measurement code
 
 - 2026-12-24, the one-process ngspice session hung at random because select() cannot see text that Python had already buffered. Fix: the session reads the raw pipe.
@@ -39,3 +45,10 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 - 2026-12-24, an ideal driver in a test loop divided by zero. Fix: the formula is written without fractions, so T falls back to the voltage-injection ratio.
 - 2026-12-24, a common-mode break at the op-amp outputs read about -390 dB on the stand-in filter and never crossed 0 dB, as the review predicted. The bench breaks the common-mode loop at cmfb.
 - 2026-12-24, signoff also reads stderr for figures, so progress lines never contain an equals sign.
+
+## Planted faults
+
+- 2026-12-24, the start-up fault was not caught by the first whole run: the settle measurement stopped with an error when the outputs ended at 4 mV, and a crash is no catch. Fix: an output common mode that ends outside its band is reported as the whole record after the start (at least 40 us, twice the start-up limit), so the row fails with a figure.
+
+- The start-up fault grounds the pull-down gates. With it, the startup_dead bench leaves the outputs at 6 mV at slow_cold and the settle measurement fails.
+- The Miller-capacitor fault draws both capacitors 19 um square. In a scratch run of the model bench at tt it moved the model's gain-bandwidth from 32.4 to 317.7 MHz, and the stability bench read pm_differential of 18.9 deg at tt and 12.4 deg at fast_hot.
