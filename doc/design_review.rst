@@ -1,7 +1,7 @@
 Design review of the ESTRA plan
 ===============================
 
-The plan was reviewed against the specification before design work, by reading and hand calculation. A second set of cases came later from another reading of the plan. Each finding below names the case that fails, its severity, the fix that the design carries and the bench or test that covers it. The status column says what has been run so far.
+The plan was reviewed against the specification before design work, by reading and hand calculation. A second set of cases came later from another reading of the plan. Each finding below names the case that fails, its severity, the fix that the design carries and the bench or test that covers it. The status column gives the result of the whole sign-off run of commit 06ca949 on 2026-12-24 on the schematic, with the op-amp not yet drawn or extracted.
 
 .. list-table::
    :header-rows: 1
@@ -18,100 +18,100 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - nfet_01v8_lvt switch in an isolated p-well with its body on the virtual ground, L = 1 um, W scaled per unit for Ron x C near 0.8 ns at ss, 1.62 V, -40 C.
      - trim and hd3 benches at slow_cold, crossing run at codes 0 and 15
-     - see datasheet
+     - met at every corner (trim 0.28 to 1.22 %, hd3 -80 dBc or lower), codes 0 and 15 in the crossing runs
    * - DR-02
      - A common-mode probe at the op-amp outputs cuts only the weak outside path and misses the CMFB.
      - serious
      - The common-mode loop is broken at net ``cmfb`` inside the op-amp, a plain net name that extraction keeps.
      - stability bench (pm_cm_deg), loop-gain tests
-     - see datasheet
+     - met, pm_cm_deg 67.8 deg or more
    * - DR-03
      - vcm made from a fixed current through a resistor moves from 0.80 to 0.98 V over the corners.
      - serious
      - The 0.9 V reference comes in on the vcm pin and ibias is a fixed 10 uA in every bench (see case R2-2).
      - startup bench (settle_us, vocm_v) at every corner
-     - see datasheet
+     - met, output common mode 0.881 to 0.923 V
    * - DR-04
      - A fixed X1 collapses the input device's Vds at fast_hot and costs 30 to 40 dB of gain.
      - serious
      - vrefx is made from vcm through an lvt replica of the input device plus a fixed margin.
      - opamp_gain at fast_hot, trim bench 85 C check
-     - see datasheet
+     - met, 155.5 dB at fast_hot, 85 C drift 3.6 % or less
    * - DR-05
      - A plain CASFVF cannot hold AuxN's reference near VDD at fast_hot, so MCP leaves saturation.
      - serious
      - Each level shifter takes the plain or folded form by its saturation inequality, written beside it.
      - opamp_gain and pm_aux at both extremes, startup
-     - see datasheet
+     - met, both shifters folded, opamp_gain and pm_aux met at both extremes
    * - DR-06
      - A standard NMOS cascode needs a gate above AuxP's output ceiling at slow_cold.
      - serious
      - MCN is nfet_01v8_lvt with L of 0.5 um or more.
      - opamp_gain at slow_cold
-     - see datasheet
+     - met, 166.4 dB at slow_cold
    * - DR-07
      - Standard PMOS thresholds pull L1 too low at slow_cold.
      - serious
      - Second stage, AuxP input and the replicas are pfet_01v8_lvt, vrefy follows VDD.
      - opamp_gain and pm_differential at both extremes
-     - see datasheet
+     - met at both extremes
    * - DR-08
      - A 10 kHz flicker corner needs load gates so large that the CMFB has about 10 deg of margin.
      - serious
      - 1/f corner at or below 100 kHz, CMFB steers a split-off part of the load current.
      - pm_cmfb and output_noise at every corner
-     - see datasheet
+     - met, pm_cm 67.8 deg or more, noise 70.4 uVrms or less
    * - DR-09
      - A dead loop never crosses 0 dB and passes a lowest-margin row.
      - serious
      - The margin routine reports no margin for such a loop, and its group figure is then not printed, so the row fails.
      - tests/test_loopgain.py (loop that never crosses)
-     - test in place
+     - test in place and passing
    * - DR-10
      - OTA1's in-network gain read with the input driving is at round-off level.
      - serious
      - Each op-amp's gain is read with a 1 Mohm excitation into OTA2's summing nodes and a quiet input, and OTA2's gain is read both ways.
      - opamp_gain bench, goal gain2_agree_db of at most 1 dB
-     - see datasheet
+     - met, the two readings of OTA2 agree within 0.0005 dB
    * - DR-11
      - HD3 target of -80 dBc assumed more loop gain than OTA2 has at 100 kHz.
      - minor
      - Target -77 dBc with an open-loop output-stage HD3 of -46 dBc at 0.3 V peak.
      - hd3 at every corner
-     - see datasheet
+     - met, -80.1 dBc worst (fast_hot)
    * - DR-12
      - Stretch rows at fast_hot depend on the code.
      - minor
      - The noise bench trims first. The untrimmed-spread stretch row may print unmet at fast_hot.
      - noise and trim benches
-     - see datasheet
+     - noise met after trim, untrimmed spread prints unmet at fast_hot (+33.3 %)
    * - DR-13
      - Power shares did not add up.
      - minor
      - 0.75 mA per op-amp planned.
      - supply_power at tt
-     - see datasheet
+     - met, 3.67 mW at tt
    * - DR-14
      - Worst trim residual is 2.7 %, not 2.5 %.
      - minor
      - Budget corrected.
      - f3db_trimmed at every corner
-     - see datasheet
+     - met, 1.22 % worst
    * - DR-15
      - The MIM model has no bottom-plate parasitic.
      - minor
      - The bank carries an estimated 2 % of each plate's capacitance to substrate.
      - trim and stability benches
-     - in the schematic
+     - in the schematic, trim and stability met
    * - R2-1
      - At slow_cold the filter can sit with every op-amp output at 0 V when the input common mode rises last. Both input pairs are off, L1 rises to VDD and nothing pulls it down.
      - serious
      - The op-amp carries a pull-down on L1 that acts only when the output common mode is far below vcm.
      - startup_dead bench and its row startup_from_dead_state, at every corner
-     - see datasheet
+     - met, recovery in 0.27 to 0.33 us, and the planted fault that grounds the pull-down fails the row
    * - R2-2
      - The benches made ibias track res_high_po, which hides a 0.1 V common-mode error for a user who supplies the specified fixed 10 uA.
      - serious
      - vcm is a pin driven with 0.9 V, every bench drives ibias with a fixed 10 uA, and the output common mode is checked against 0.9 V itself.
      - startup bench, row output_cm_fixed_bias, at every corner
-     - see datasheet
+     - met, 0.881 to 0.923 V

@@ -515,6 +515,17 @@ def read_config(path=CONFIG):
     return corners, rows
 
 
+def finite_number(text, where):
+    """A finite float, or a BudgetError that says where the text came from."""
+    try:
+        number = float(text)
+    except ValueError:
+        raise BudgetError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(number):
+        raise BudgetError(f"{where}: {text!r} is not finite")
+    return number
+
+
 def read_values(path):
     """values.csv as {(row, where): [(value, netlist), ...]}."""
     path = Path(path)
@@ -534,12 +545,7 @@ def read_values(path):
             row, where, value, _, netlist = fields
             if value.strip() == "":
                 continue
-            try:
-                number_value = float(value)
-            except ValueError:
-                raise BudgetError(f"{path}:{number}: value {value!r} is not a number") from None
-            if not math.isfinite(number_value):
-                raise BudgetError(f"{path}:{number}: value {value!r} is not finite")
+            number_value = finite_number(value, f"{path}:{number}: value")
             table.setdefault((row, where), []).append((number_value, netlist))
     if not table:
         raise BudgetError(f"{path}: no values")
@@ -574,13 +580,7 @@ def corner_values(text, option):
     name, separator, value = text.partition("=")
     if not separator or not name:
         raise BudgetError(f"{option} {text!r}: expected CORNER=VALUE")
-    try:
-        number = float(value)
-    except ValueError:
-        raise BudgetError(f"{option} {text!r}: {value!r} is not a number") from None
-    if not math.isfinite(number):
-        raise BudgetError(f"{option} {text!r}: value is not finite")
-    return name, number
+    return name, finite_number(value, f"{option} {text!r}")
 
 
 def read_opamp_file(path):
@@ -623,13 +623,7 @@ def read_model_logs(folder, corners):
             name = figure.split(".", 1)[1]
             if name not in printed:
                 raise BudgetError(f"{path}: no {name} printed")
-            try:
-                value = float(printed[name])
-            except ValueError:
-                raise BudgetError(f"{path}: {name} = {printed[name]!r} is not a number") from None
-            if not math.isfinite(value):
-                raise BudgetError(f"{path}: {name} is not finite")
-            figures[key][corner.name] = value
+            figures[key][corner.name] = finite_number(printed[name], f"{path}: {name}")
     return figures
 
 
