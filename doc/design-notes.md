@@ -1,6 +1,6 @@
 # ESTRA design notes
 
-Each design failure met on the way is kept here with its cause and fix. Lines that count as attempts at a limit carry their date, what was tried, the figure, the cause and the next step.
+Each design failure met on the way is kept here with its cause and fix. Lines that count as attempts at a limit carry their date, what was tried, the figure, the cause and the next step. Figures in these notes come from the bench that the line names, run with `signoff sim` at the corner it names, or otherwise from a scratch deck of the block alone (one op-amp in an integrator network, or one auxiliary amplifier on a stand-in cascode) at that corner, on the design as it stood on that date.
 
 ## Filter and bank
 
