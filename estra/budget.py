@@ -483,6 +483,16 @@ def worst_disagreement(pairs):
 
 # sign-off inputs
 
+def read_toml(path, what):
+    """A TOML file as a dict, or a BudgetError naming what is missing or garbled."""
+    if not path.is_file():
+        raise BudgetError(f"{path}: {what} missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise BudgetError(f"{path}: {error}") from None
+
+
 def read_config(path=CONFIG):
     """Corners and the row names that judge each figure, from a config and its includes."""
     path = Path(path)
@@ -490,12 +500,7 @@ def read_config(path=CONFIG):
     pending = [path]
     while pending:
         current = pending.pop(0)
-        if not current.is_file():
-            raise BudgetError(f"{current}: sign-off configuration missing")
-        try:
-            data = tomllib.loads(current.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise BudgetError(f"{current}: {error}") from None
+        data = read_toml(current, "sign-off configuration")
         included = data.get("include", [])
         for name in [included] if isinstance(included, str) else included:
             pending.append(ROOT / name if not Path(name).is_absolute() else Path(name))
@@ -586,12 +591,7 @@ def corner_values(text, option):
 def read_opamp_file(path):
     """TOML with one table per corner holding a0_db, gbw_mhz and fp2_mhz."""
     path = Path(path)
-    if not path.is_file():
-        raise BudgetError(f"{path}: op-amp file missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BudgetError(f"{path}: {error}") from None
+    data = read_toml(path, "op-amp file")
     figures = {key: {} for key in OPAMP_FIGURES}
     for corner, table in data.items():
         if not isinstance(table, dict):
