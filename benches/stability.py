@@ -13,33 +13,38 @@ from estra.ngspice import log
 
 INSTANCES = ["xlpf.xota1", "xlpf.xota2"]
 
-# One loop a line. "inside" is the path below the op-amp ("." for the op-amp itself),
-# nets are comma-separated, a pair's load terminals are split by "/", and "outside"
-# breaks an op-amp port from the network around it. "-" marks loads not yet given.
+# One loop a line. "inside" is the instance path below the op-amp ("." for the op-amp itself)
+# and its nets take the flat names that extraction gives (net shunt of xauxp is xauxp_shunt).
+# Nets are comma-separated. "gates" breaks every MOS gate on the net whose drain is on another
+# net, so the same table breaks the schematic and the extracted netlist; "outside" breaks an
+# op-amp port from the network around it.
 LOOPS = """
-# name    group  break   inside  nets        load terminals
+# name    group  break   inside  nets        loads
 diff      diff   dm      .       outp,outn   outside
-cmfb      cm     single  .       cmfb        xmcmp1:g,xmcmp2:g
-auxp      aux    dm      .       gcn1,gcn2   xmcn1:g/xmcn2:g
-auxpcm    aux    cm      .       x1,x2       xauxp:x1/xauxp:x2
-auxn      aux    dm      .       gcp1,gcp2   xmcp1:g/xmcp2:g
-auxncm    aux    cm      .       y1,y2       xauxn:y1/xauxn:y2
-fvfp      aux    single  xauxp   shunt       xmsh:g
-fregp     aux    single  xauxp   fcas        xmfc:g
-nregp1    aux    single  xauxp   ncas1       xmnc1:g
-nregp2    aux    single  xauxp   ncas2       xmnc2:g
-pregp1    aux    single  xauxp   pcas1       xmpc1:g
-pregp2    aux    single  xauxp   pcas2       xmpc2:g
-fvfn      aux    single  xauxn   shunt       xmsh:g
-fregn     aux    single  xauxn   fcas        xmfc:g
-nregn1    aux    single  xauxn   ncas1       xmnc1:g
-nregn2    aux    single  xauxn   ncas2       xmnc2:g
-pregn1    aux    single  xauxn   pcas1       xmpc1:g
-pregn2    aux    single  xauxn   pcas2       xmpc2:g
+cmfb      cm     single  .       cmfb        gates
+auxp      aux    dm      .       gcn1,gcn2   gates
+auxpcm    aux    cm      .       x1,x2       gates
+auxn      aux    dm      .       gcp1,gcp2   gates
+auxncm    aux    cm      .       y1,y2       gates
+fvfp      aux    single  xauxp   shunt       gates
+fregp     aux    single  xauxp   fcas        gates
+nregp1    aux    single  xauxp   ncas1       gates
+nregp2    aux    single  xauxp   ncas2       gates
+pregp1    aux    single  xauxp   pcas1       gates
+pregp2    aux    single  xauxp   pcas2       gates
+fvfn      aux    single  xauxn   shunt       gates
+fregn     aux    single  xauxn   fcas        gates
+nregn1    aux    single  xauxn   ncas1       gates
+nregn2    aux    single  xauxn   ncas2       gates
+pregn1    aux    single  xauxn   pcas1       gates
+pregn2    aux    single  xauxn   pcas2       gates
 """
 
 SWEEP = "dec 20 1 10g"
 GROUPS = {"diff": "pm_diff_deg", "cm": "pm_cm_deg", "aux": "pm_aux_deg"}
+
+
+GATES = "gates"
 
 
 class Entry:
@@ -47,19 +52,15 @@ class Entry:
         fields = line.split()
         if len(fields) != 6:
             raise LoopError(f"loop table line '{line}' has {len(fields)} fields, expected 6")
-        self.name, self.group, self.mode, inside, nets, loads = fields
+        self.name, self.group, self.mode, inside, nets, self.loads = fields
         if self.group not in GROUPS:
             raise LoopError(f"loop {self.name}: unknown group '{self.group}'")
         if self.mode not in ("single", "dm", "cm"):
             raise LoopError(f"loop {self.name}: unknown break '{self.mode}'")
-        self.inside = "" if inside == "." else inside
-        self.nets = nets.split(",")
-        if loads == "-":
-            self.loads = None
-        elif loads == loopgain.OUTSIDE:
-            self.loads = loopgain.OUTSIDE
-        else:
-            self.loads = [side.split(",") for side in loads.split("/")]
+        if self.loads not in (GATES, loopgain.OUTSIDE):
+            raise LoopError(f"loop {self.name}: loads must be '{GATES}' or '{loopgain.OUTSIDE}'")
+        prefix = "" if inside == "." else inside.replace(".", "_") + "_"
+        self.nets = [prefix + net for net in nets.split(",")]
 
 
 def read_table(text):
@@ -74,16 +75,28 @@ def loop_label(entry, instance):
 def build(netlist, entry, instance, top="estra_lpf"):
     """Insert the probes of one table entry into one op-amp instance."""
     label = loop_label(entry, instance)
-    path = instance + ("." + entry.inside if entry.inside else "")
-    if entry.loads is None:
-        raise LoopError(f"loop {label}: load terminals not given yet")
+    if entry.loads == loopgain.OUTSIDE:
+        if entry.mode == "single":
+            raise LoopError(f"loop {label}: an outside break takes a pair of ports")
+        return loopgain.pair_loop(netlist, label, instance, entry.nets, loopgain.OUTSIDE, entry.mode, top)
+
+    # break on the flat op-amp, as extraction leaves it
+    cell = netlist.flatten(instance, top)
+    loads = []
+    for net in entry.nets:
+        if net not in cell.nets():
+            raise LoopError(f"loop {label}: net '{net}' not found in {instance}")
+        gates = netlist.gate_loads(cell, net)
+        if not gates:
+            raise LoopError(f"loop {label}: no MOS gate with its drain elsewhere on net '{net}'")
+        loads.append(gates)
     if entry.mode == "single":
-        if len(entry.nets) != 1 or entry.loads == loopgain.OUTSIDE or len(entry.loads) != 1:
-            raise LoopError(f"loop {label}: a single break takes one net and one list of loads")
-        return loopgain.single_loop(netlist, label, path, entry.nets[0], entry.loads[0], top)
-    if entry.loads != loopgain.OUTSIDE and len(entry.loads) != 2:
-        raise LoopError(f"loop {label}: a pair break takes two lists of loads")
-    return loopgain.pair_loop(netlist, label, path, entry.nets, entry.loads, entry.mode, top)
+        if len(entry.nets) != 1:
+            raise LoopError(f"loop {label}: a single break takes one net")
+        return loopgain.single_loop(netlist, label, instance, entry.nets[0], loads[0], top)
+    if len(entry.nets) != 2:
+        raise LoopError(f"loop {label}: a pair break takes two nets")
+    return loopgain.pair_loop(netlist, label, instance, entry.nets, loads, entry.mode, top)
 
 
 def main():
@@ -109,7 +122,8 @@ def main():
                 continue
             loop.group = entry.group
             loops.append(loop)
-            log(f"stability: loop {loop.name} broken with {len(loop.probes)} probe(s)")
+            log(f"stability: loop {loop.name} broken with {len(loop.probes)} probe(s) "
+                f"on {sum(len(probe.loads) for probe in loop.probes)} load terminal(s)")
 
     control = ["alter @vsrcp[acmag]=0", "alter @vsrcn[acmag]=0"]
     for loop in loops:

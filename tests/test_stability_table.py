@@ -5,6 +5,7 @@ import importlib.util
 import pytest
 
 from conftest import CASES, ROOT
+from test_loopgain import simulate
 from estra import loopgain
 from estra.loopgain import LoopError
 
@@ -28,18 +29,54 @@ def test_built_in_table_reads():
     ("diff diff dm . outp,outn", "expected 6"),
     ("diff odd dm . outp,outn outside", "unknown group"),
     ("diff diff xx . outp,outn outside", "unknown break"),
+    ("cmfb cm single . cmfb xmcmp1:g", "loads must be"),
 ])
 def test_garbled_table_line_fails(line, message):
     with pytest.raises(LoopError, match=message):
         load_bench().read_table(line)
 
 
-def test_entries_build_on_a_netlist():
+def build_inner(case, bench):
+    netlist = loopgain.Netlist((CASES / case).read_text(), case)
+    entry = bench.read_table("inner aux single xs g gates")[0]
+    return netlist, bench.build(netlist, entry, "xtop.xamp", top="fbtop")
+
+
+def test_gate_rule_picks_the_same_load_in_schematic_and_flat_netlist():
     bench = load_bench()
-    netlist = loopgain.Netlist((CASES / "two_pole.spice").read_text(), "two_pole.spice")
-    table = bench.read_table("inner aux single . n2 e2:cp\npending cm single . n4 -")
-    loop = bench.build(netlist, table[0], "xtop.xamp1", top="followers")
-    assert loop.name == "inner_amp1" and loop.probes[0].path == "xtop.xamp1"
-    assert "e2 n3 0 tian_inner_amp1_b 0 1" in netlist.text()
-    with pytest.raises(LoopError, match="not given yet"):
-        bench.build(netlist, table[1], "xtop.xamp2", top="followers")
+    schematic, hierarchical = build_inner("gate_loads.spice", bench)
+    flat, extracted = build_inner("gate_loads_flat.spice", bench)
+    print(f"schematic loads {hierarchical.probes[0].loads}, flat loads {extracted.probes[0].loads}")
+    assert hierarchical.probes[0].loads == ["mxs_m1:g"]
+    assert extracted.probes[0].loads == ["m3:g"]
+    assert "mxs_m1 out tian_inner_amp_b 0 0 nch" in schematic.text()
+    assert "m3 out tian_inner_amp_b 0 0 nch" in flat.text()
+
+
+def test_schematic_and_flat_netlist_give_one_margin(tmp_path, needs_ngspice):
+    bench = load_bench()
+    results = []
+    for case in ("gate_loads.spice", "gate_loads_flat.spice"):
+        netlist, loop = build_inner(case, bench)
+        folder = tmp_path / case.removesuffix(".spice")
+        results.append(simulate(folder, netlist, "vdd vdd 0 dc 1.8\nxtop out vdd fbtop", [loop])[loop.name])
+    print(f"schematic {results[0]}, flat {results[1]}")
+    assert results[0].crosses and results[0].gain_db > 20
+    assert results[1].gain_db == pytest.approx(results[0].gain_db, abs=1e-6)
+    assert results[1].phase_margin == pytest.approx(results[0].phase_margin, abs=1e-3)
+
+
+def test_diode_alone_is_no_load():
+    bench = load_bench()
+    netlist = loopgain.Netlist((CASES / "gate_loads.spice").read_text(), "gate_loads.spice")
+    entry = bench.read_table("diode aux single . mid gates")[0]
+    with pytest.raises(LoopError, match="no MOS gate"):
+        bench.build(netlist, entry, "xtop.xamp", top="fbtop")
+
+
+def test_missing_net_fails():
+    bench = load_bench()
+    netlist = loopgain.Netlist((CASES / "gate_loads_flat.spice").read_text(), "gate_loads_flat.spice")
+    entry = bench.read_table("inner aux single xq g gates")[0]
+    with pytest.raises(LoopError, match="not found"):
+        bench.build(netlist, entry, "xtop.xamp", top="fbtop")
