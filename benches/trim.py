@@ -18,7 +18,11 @@ def main():
         default, code = bench.trim_procedure(session)
 
         # check the code at 27 C, then hold it at both ends of the range
-        trimmed = bench.ac_at(session, "ac_trimmed_27c", code, 27)
+        response = bench.response_at(session, "ac_trimmed_27c", code, 27)
+        trimmed = trim.corner_frequency(response["frequency"], trim.magnitude_db(response))
+        quality, natural = trim.quality_factor(response["frequency"], response["re"], response["im"])
+        log(f"trim: code {code} at 27 C, corner {trimmed / 1e6:.4f} MHz, Q {quality:.4f} "
+            f"at {natural / 1e6:.4f} MHz")
         cold = bench.ac_at(session, "ac_trimmed_m40c", code, -40)
         hot = bench.ac_at(session, "ac_trimmed_85c", code, 85)
 
@@ -30,6 +34,8 @@ def main():
     bench.figure("f3db_27c_mhz", trimmed / 1e6)
     bench.figure("f3db_m40c_mhz", cold / 1e6)
     bench.figure("f3db_85c_mhz", hot / 1e6)
+    bench.figure("q_trimmed", quality)
+    bench.figure("q_error_pct", abs(quality / trim.BUTTERWORTH_Q - 1) * 100)
 
 
 if __name__ == "__main__":

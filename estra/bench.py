@@ -62,6 +62,14 @@ def figure(name, value, digits=5):
 
 def ac_at(session, name, code, temperature):
     """AC sweep of the filter at a code and temperature, returning its corner frequency."""
+    table = response_at(session, name, code, temperature)
+    corner = trim.corner_frequency(table["frequency"], trim.magnitude_db(table))
+    log(f"{name}: code {code}, corner {corner / 1e6:.4f} MHz")
+    return corner
+
+
+def response_at(session, name, code, temperature):
+    """AC sweep of the filter's differential output at a code and temperature, as a table."""
     output = f"{name}.txt"
     (session.folder / output).unlink(missing_ok=True)
     session.run([
@@ -79,9 +87,7 @@ def ac_at(session, name, code, temperature):
 
     table = ngspice.read_table(session.folder / output, ["frequency", "re", "im", "tsense"])
     check_temperature(table, temperature, name)
-    corner = trim.corner_frequency(table["frequency"], trim.magnitude_db(table))
-    log(f"{name}: code {code}, corner {corner / 1e6:.4f} MHz")
-    return corner
+    return table
 
 
 def check_temperature(table, temperature, name):

@@ -10,6 +10,7 @@ DC_PF = 0.40
 DEFAULT_CODE = 6
 CODES = 16
 HALF_POWER_DB = 10 * math.log10(2)
+BUTTERWORTH_Q = 1 / math.sqrt(2)
 
 
 class TrimError(ValueError):
@@ -77,3 +78,32 @@ def predicted_frequency(f3db_default, code, default_code=DEFAULT_CODE):
 
 def error_pct(frequency, target=TARGET_HZ):
     return (frequency / target - 1) * 100
+
+
+def quality_factor(frequency, real, imaginary):
+    """Q of a second-order low-pass: the gain where the phase has fallen 90 deg, over the gain at the start."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(real, dtype=float) + 1j * np.asarray(imaginary, dtype=float)
+    if frequency.shape != response.shape or len(frequency) < 2:
+        raise TrimError("frequency and response must be equal-length vectors of two or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise TrimError("AC response holds NaN")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise TrimError("frequencies must be positive and rising")
+    if abs(response[0]) == 0:
+        raise TrimError("AC response is zero at the first frequency")
+
+    # an inverting output starts near 180 deg, so turn it round first
+    if response[0].real < 0:
+        response = -response
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    past = np.nonzero(phase <= -90)[0]
+    if len(past) == 0 or past[0] == 0:
+        raise TrimError(f"phase never falls through -90 deg up to {frequency[-1]:.4g} Hz")
+    index = past[0]
+
+    share = (-90 - phase[index - 1]) / (phase[index] - phase[index - 1])
+    x0, x1 = math.log10(frequency[index - 1]), math.log10(frequency[index])
+    magnitude = np.log(np.abs(response))
+    at_w0 = math.exp(magnitude[index - 1] + share * (magnitude[index] - magnitude[index - 1]))
+    return at_w0 / abs(response[0]), 10 ** (x0 + share * (x1 - x0))

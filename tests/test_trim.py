@@ -83,3 +83,37 @@ def test_garbled_response_fails():
         trim.corner_frequency(frequency[::-1], butterworth_db(frequency[::-1], 1e6))
     with pytest.raises(TrimError, match="bad corner"):
         trim.pick_code(float("nan"))
+
+
+def biquad(frequency, natural, quality, gain=1.0):
+    s = 1j * np.asarray(frequency) / natural
+    return gain / (s * s + s / quality + 1)
+
+
+@pytest.mark.parametrize("quality", [0.5, 1 / math.sqrt(2), 0.74, 1.307])
+def test_quality_factor_of_known_biquads(quality):
+    frequency = np.logspace(4, 7, 301)
+    response = biquad(frequency, 1.05e6, quality)
+    found, natural = trim.quality_factor(frequency, response.real, response.imag)
+    print(f"Q {quality:.4f}, found {found:.4f} at {natural:.6g} Hz")
+    assert found == pytest.approx(quality, rel=2e-3)
+    assert natural == pytest.approx(1.05e6, rel=2e-3)
+
+
+def test_quality_factor_of_inverting_output():
+    # a differential output read the other way round has the same Q
+    frequency = np.logspace(4, 7, 301)
+    response = biquad(frequency, 0.9e6, 0.74, gain=-0.98)
+    found, _ = trim.quality_factor(frequency, response.real, response.imag)
+    assert found == pytest.approx(0.74, rel=2e-3)
+
+
+def test_quality_factor_refuses_bad_input():
+    frequency = np.logspace(4, 5, 50)
+    response = biquad(frequency, 1e6, 0.707)
+    with pytest.raises(TrimError, match="never falls"):
+        trim.quality_factor(frequency, response.real, response.imag)
+    with pytest.raises(TrimError, match="NaN"):
+        trim.quality_factor(frequency, np.full(50, np.nan), response.imag)
+    with pytest.raises(TrimError, match="equal-length"):
+        trim.quality_factor(frequency[:10], response.real, response.imag)
