@@ -1,9 +1,13 @@
 # ESTRA build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/estra.toml
+OPAMP_CONFIG := signoff/estra_opamp.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SCRIPTS := layout/estra_opamp.tcl layout/estra_auxp.tcl layout/estra_auxn.tcl
 
-.PHONY: all test signoff check demo lock clean model im3 trim-sweep crossings
+.PHONY: all test signoff check demo lock clean model layout layout-png im3 trim-sweep crossings budget
 
 all: test
 
@@ -18,15 +22,31 @@ build/model/estra_opamp.osdi: model/estra_opamp.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# whole sign-off run, every corner
-signoff: model
+# op-amp layout, drawn by the scripts in batch Magic
+# A fresh folder every time, because Magic's load reads any stale .mag of the same name.
+layout: build/layout/estra_opamp.gds
+
+build/layout/estra_opamp.gds: $(LAYOUT_SCRIPTS)
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/estra_opamp.tcl </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@if grep -qiE '^error|invalid command|can.t read|no such' build/layout/magic.log; then grep -iE '^error|invalid command|can.t read|no such' build/layout/magic.log; exit 1; fi
+	test -s $@
+
+# layout picture for the datasheet
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/estra_opamp.gds doc/estra_opamp_layout.png
+
+# whole sign-off run, the drawn op-amp first, then the filter
+signoff: model layout
+	signoff run $(OPAMP_CONFIG)
 	signoff run $(CONFIG)
 
 # the test command of the README
 check: test signoff
 
 # filter response, trim and HD3 at typical
-demo:
+demo: model layout
 	signoff sim $(CONFIG) trim --corner tt
 	signoff sim $(CONFIG) hd3 --corner tt
 
@@ -38,7 +58,7 @@ im3: model
 trim-sweep: model
 	$(PYTHON) benches/model.py trim-sweep
 
-# compare the limits copy with the lock
+# compare the limits copies with the lock
 lock:
 	signoff lock
 
@@ -46,10 +66,9 @@ clean:
 	rm -rf build spec
 
 # each bench at the crossings of the specification's ranges, outside CI
-crossings:
+crossings: model layout
 	bash crossings/run.sh
 
 # error budget beside the last whole sign-off run, op-amp figures from values.csv or BUDGET_OPTIONS
-.PHONY: budget
 budget:
 	$(PYTHON) -m estra.budget --values build/signoff/estra/spec/values.csv --model-logs build/signoff/estra/spec/model $(BUDGET_OPTIONS)

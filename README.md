@@ -81,7 +81,11 @@ Run the tests and the whole sign-off, which is the project's test command:
 | `make im3` | two-tone IM3 of the model filter at tt |
 | `make trim-sweep` | every trim code on the model filter at the three corners |
 | `make budget` | the error budget beside the last whole sign-off run |
-| `make crossings` | every bench at the crossings of the supply, temperature and process ranges (doc/crossings.md) | CI runs `.ci/run`, which installs the Python packages, prints the open items of signoff/pending and calls `make check`.
+| `make crossings` | every bench at the crossings of the supply, temperature and process ranges (doc/crossings.md) |
+| `make layout` | draws the op-amp in batch Magic and writes build/layout/estra_opamp.gds |
+| `make layout-png` | renders doc/estra_opamp_layout.png from that GDS with KLayout |
+
+CI runs `.ci/run`, which installs the Python packages, checks that every tool is on the PATH, prints the open items of signoff/pending and calls `make check`.
 
 ## Open items
 
