@@ -11,8 +11,11 @@ xm1 ib1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 
 xm2 ib2 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * gate line filter
-* 2 pF against the diode's 1/gm of about 5 kohm keeps supply and substrate noise off the mirrors above 10 MHz
-xcf ibias vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* 2 pF in four drawable units against the diode's 1/gm of about 5 kohm keeps supply and substrate noise off the mirrors above 10 MHz
+xcf1 ibias vss sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
+xcf2 ibias vss sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
+xcf3 ibias vss sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
+xcf4 ibias vss sky130_fd_pr__cap_mim_m3_1 w=15.68 l=15.68
 
 * wire estimates
 cw0 ibias vss 10f

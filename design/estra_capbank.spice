@@ -2,9 +2,13 @@
 
 .subckt estra_capbank out vg b0 b1 b2 b3 vdd vss
 
-* fixed part, 7.50 pF
+* fixed part, 7.50 pF in five 27.24 um units
 * Bottom plate on the op-amp output, so its substrate parasitic loads a driven node instead of the virtual ground.
-xcfix vg out sky130_fd_pr__cap_mim_m3_1 w=61.1 l=61.1
+xcfix1 vg out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xcfix2 vg out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xcfix3 vg out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xcfix4 vg out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xcfix5 vg out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * binary units of 0.40 pF each (14 x 14 um)
 xc0a out n0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14

@@ -6,25 +6,26 @@
 xbias ibias ib1 ib2 vdd vss estra_bias
 
 * first integrator, lossy
-* The bench source's 200 ohm completes Rin to 16.0 kohm for 0 dB.
-xrinp inp sp vss sky130_fd_pr__res_high_po w=1 l=47.47
-xrinn inn sn vss sky130_fd_pr__res_high_po w=1 l=47.47
-xrqp v1p sp vss sky130_fd_pr__res_high_po w=1 l=33.62
-xrqn v1n sn vss sky130_fd_pr__res_high_po w=1 l=33.62
+* The bench source's 200 ohm completes Rin to 16.0 kohm for 0 dB. Every filter resistor is
+* 2.85 um wide, a drawn width of the kit, for the gain matching of an I/Q pair of channels.
+xrinp inp sp vss sky130_fd_pr__res_high_po w=2.85 l=137.45
+xrinn inn sn vss sky130_fd_pr__res_high_po w=2.85 l=137.45
+xrqp v1p sp vss sky130_fd_pr__res_high_po w=2.85 l=97.95
+xrqn v1n sn vss sky130_fd_pr__res_high_po w=2.85 l=97.95
 xc1p v1p sp trim1_0 trim1_1 trim1_2 trim1_3 vdd vss estra_capbank
 xc1n v1n sn trim1_0 trim1_1 trim1_2 trim1_3 vdd vss estra_capbank
 xota1 sn sp v1p v1n vcm ib1 vdd vss estra_opamp
 
 * second integrator
-xr12p v1p tp vss sky130_fd_pr__res_high_po w=1 l=48.09
-xr12n v1n tn vss sky130_fd_pr__res_high_po w=1 l=48.09
+xr12p v1p tp vss sky130_fd_pr__res_high_po w=2.85 l=139.22
+xr12n v1n tn vss sky130_fd_pr__res_high_po w=2.85 l=139.22
 xc2p outp tp trim2_0 trim2_1 trim2_2 trim2_3 vdd vss estra_capbank
 xc2n outn tn trim2_0 trim2_1 trim2_2 trim2_3 vdd vss estra_capbank
 xota2 tn tp outp outn vcm ib2 vdd vss estra_opamp
 
 * loop resistor, crossed for the sign inversion
-xr21p outn sp vss sky130_fd_pr__res_high_po w=1 l=48.09
-xr21n outp sn vss sky130_fd_pr__res_high_po w=1 l=48.09
+xr21p outn sp vss sky130_fd_pr__res_high_po w=2.85 l=139.22
+xr21n outp sn vss sky130_fd_pr__res_high_po w=2.85 l=139.22
 
 * wire estimates
 cwsp sp vss 20f

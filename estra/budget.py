@@ -354,7 +354,7 @@ class Design:
     rq: tuple
     r12: tuple
     r21: tuple
-    fixed: tuple
+    fixed: tuple  # one (w, l) a unit
     unit: tuple
     bit_units: tuple
     source_ohm: float
@@ -364,6 +364,11 @@ class Design:
         filter_instances = _instances(top)
         bank_instances = _instances(capbank)
         sizes = {name: _size(filter_instances, name, top) for name in ("xrinp", "xrqp", "xr12p", "xr21p")}
+
+        # the fixed capacitor is drawn as units
+        fixed = [name for name in bank_instances if re.fullmatch(r"xcfix\d+", name)]
+        if not fixed:
+            raise BudgetError(f"{capbank}: no fixed capacitor units xcfix1, xcfix2, ...")
 
         # count units on each trim bit
         bit_units = []
@@ -382,7 +387,7 @@ class Design:
             raise BudgetError(f"{fixture}: rsrcp has no plain value in ohm") from None
 
         return cls(sizes["xrinp"], sizes["xrqp"], sizes["xr12p"], sizes["xr21p"],
-                   _size(bank_instances, "xcfix", capbank), _size(bank_instances, "xc0a", capbank),
+                   tuple(_size(bank_instances, name, capbank) for name in fixed), _size(bank_instances, "xc0a", capbank),
                    tuple(bit_units), source_ohm)
 
     def units(self, code):
@@ -393,7 +398,8 @@ class Design:
         def resistor(size):
             return kit.resistance(*size, process=process, res=res, temperature=temperature)
 
-        capacitor = kit.capacitance(*self.fixed, cap=cap) + self.units(code) * kit.capacitance(*self.unit, cap=cap)
+        capacitor = sum(kit.capacitance(*unit, cap=cap) for unit in self.fixed) + \
+            self.units(code) * kit.capacitance(*self.unit, cap=cap)
         return Passives(r12=resistor(self.r12), r21=resistor(self.r21),
                         rin=resistor(self.rin) + self.source_ohm, rq=resistor(self.rq),
                         c1=capacitor, c2=capacitor)
