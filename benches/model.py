@@ -145,7 +145,10 @@ def block_parameters(setup, session):
 
     # closed-loop DC sweep up to the output limit
     log(f"block: DC sweep of the input, 0 to {BLOCK_DC_STOP} V")
+    # ngspice's transfer-curve iteration limit (itl2, 50 by default) raised, because one point of
+    # the sweep at fast_hot came back as zeros after gmin and source stepping
     session.run([
+        "option itl2=500",
         f"dc vdiff 0 {BLOCK_DC_STOP} {BLOCK_DC_STEP}",
         "let vin = v(diff)",
         "let vod = v(outp)-v(outn)",

@@ -6,26 +6,29 @@
 xbias ibias ib1 ib2 vdd vss estra_bias
 
 * first integrator, lossy
-* The bench source's 200 ohm completes Rin to 16.0 kohm for 0 dB. Every filter resistor is
+* The bench source's 200 ohm completes Rin to 14.55 kohm for 0 dB. Every filter resistor is
 * 2.85 um wide, a drawn width of the kit, for the gain matching of an I/Q pair of channels.
-xrinp inp sp vss sky130_fd_pr__res_high_po w=2.85 l=137.45
-xrinn inn sn vss sky130_fd_pr__res_high_po w=2.85 l=137.45
-xrqp v1p sp vss sky130_fd_pr__res_high_po w=2.85 l=97.95
-xrqn v1n sn vss sky130_fd_pr__res_high_po w=2.85 l=97.95
+xrinp inp sp vss sky130_fd_pr__res_high_po w=2.85 l=124.70
+xrinn inn sn vss sky130_fd_pr__res_high_po w=2.85 l=124.70
+* The op-amps' finite bandwidth lifts Q by 10 to 12 % and lowers w0, so RQ sits 11 % below
+* R x 0.707, centring the trimmed Q between its slow_cold and fast_hot lifts, and every resistor
+* is 14.55 kohm rather than 16 kohm, which brings the -3 dB frequency back to 1 MHz at tt.
+xrqp v1p sp vss sky130_fd_pr__res_high_po w=2.85 l=79.02
+xrqn v1n sn vss sky130_fd_pr__res_high_po w=2.85 l=79.02
 xc1p v1p sp trim1_0 trim1_1 trim1_2 trim1_3 vdd vss estra_capbank
 xc1n v1n sn trim1_0 trim1_1 trim1_2 trim1_3 vdd vss estra_capbank
 xota1 sn sp v1p v1n vcm ib1 vdd vss estra_opamp
 
 * second integrator
-xr12p v1p tp vss sky130_fd_pr__res_high_po w=2.85 l=139.22
-xr12n v1n tn vss sky130_fd_pr__res_high_po w=2.85 l=139.22
+xr12p v1p tp vss sky130_fd_pr__res_high_po w=2.85 l=126.46
+xr12n v1n tn vss sky130_fd_pr__res_high_po w=2.85 l=126.46
 xc2p outp tp trim2_0 trim2_1 trim2_2 trim2_3 vdd vss estra_capbank
 xc2n outn tn trim2_0 trim2_1 trim2_2 trim2_3 vdd vss estra_capbank
 xota2 tn tp outp outn vcm ib2 vdd vss estra_opamp
 
 * loop resistor, crossed for the sign inversion
-xr21p outn sp vss sky130_fd_pr__res_high_po w=2.85 l=139.22
-xr21n outp sn vss sky130_fd_pr__res_high_po w=2.85 l=139.22
+xr21p outn sp vss sky130_fd_pr__res_high_po w=2.85 l=126.46
+xr21n outp sn vss sky130_fd_pr__res_high_po w=2.85 l=126.46
 
 * wire estimates
 cwsp sp vss 20f

@@ -38,6 +38,14 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 - 2026-12-24, pm_auxiliary: 46.3 deg at slow_cold, on AuxP's differential-mode loop. A 100 fF MIM from each aux output to the rail lifted that loop to 71 to 73 deg but dropped AuxP's common-mode loop to 47.4 deg, AuxN's to 51.4 deg and the CASFVF loop to 50.6 deg at fast_hot, because the common-mode crossover fell onto the CASFVF crossover (22 to 26 MHz), where node p goes soft. Fix: a 50 fF MIM between g1 and g2, which loads the differential mode alone, and the CASFVF shunt capacitor raised from 1.8 to 5.0 pF (crossover 7 to 11 MHz). A 3.2 pF shunt capacitor left 59.5 deg with 20 % extra node capacitance against 65.2 deg for 5.0 pF. pm_auxiliary is now 63.8 deg or more.
 - 2026-12-24, AuxP input devices at fast_hot: xmi1, xmi2 and xmr sit 0.052 V above saturation, against the plan's 0.1 V. Lowering the fold reference would help, but the xmnt and xmft tails have only 0.101 V at slow_cold. Open.
 
+## Drawable schematic and layout
+
+- 2026-12-25, drawable schematic at tt (`signoff sim signoff/estra.toml opamp_gain trim hd3 noise model stability startup startup_dead --corner tt --schematic`, before the filter resistors were rescaled), against the figures of the schematic before it was made drawable: op-amp gain 166.4 dB (166.2), pm_differential 91.3 deg (92.1), pm_cmfb 75.5 deg (73.7), pm_auxiliary 58.7 deg on AuxP's common-mode loop (63.9), HD3 -102.7 dBc (-103.1), noise 67.4 uVrms (66.9), power 3.46 mW (3.67), start-up from the dead state 0.19 us (0.30), output common mode 0.889 V (0.900). Power fell because the NMOS sinks now share xmn0's 2.5 um finger, so the mirror ratios are the drawn ones.
+- 2026-12-25, Q of the trimmed filter on the schematic (trim bench): 0.7937 at slow_cold, 0.7864 at tt, 0.7771 at fast_hot, 9.9 to 12.2 % over 0.707. Cause: the op-amps' finite bandwidth lifts Q and lowers w0. Scaling RQ alone by 0.89 centred Q but moved the -3 dB frequency down by 10 %, and slow_cold then ran out of code (code 0, 5.99 % after trim). Fix: every filter resistor scaled by 0.909 (R = 14.55 kohm), then RQ set for the centre: after the rescale the trimmed Q read 0.7216 (slow_cold), 0.7147 (tt) and 0.7078 (fast_hot) with RQ at l = 79.89 um, and RQ moved to 79.02 um for the centre. RQ is set again on the extracted op-amps.
+- 2026-12-25, whole `signoff run signoff/estra.toml` on the schematic with RQ at 79.02 um: the model bench stopped at fast_hot with "DC sweep must start at zero and rise", because one point of the block's DC sweep (input 0.11 V) came back as zeros after ngspice's gmin and source stepping. The measurement refused the garbled sweep, as it must. Fix: the DC sweep raises ngspice's transfer-curve iteration limit (itl2).
+- 2026-12-25, layout, Magic's MIM rules: capm.11 wants 1.34 um from a MIM capacitor to any other metal3, and a metal3 strap that joins two MIM plates is flagged, so each unit has its own strap and units sit 8.1 um or more apart. Magic extracts a poly resistor's length as drawn, so the schematic's lengths are the drawn body lengths.
+- 2026-12-25, layout, Magic drops the rpm implant of a poly resistor cell that was already written in the same session, which the aux scripts do before the top cell. Fix: the top script extracts the hierarchy once before it writes the GDS, which clears that state.
+
 ## Measurement code
 
 - 2026-12-24, the one-process ngspice session hung at random because select() cannot see text that Python had already buffered. Fix: the session reads the raw pipe.
