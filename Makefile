@@ -37,10 +37,12 @@ build/layout/estra_opamp.gds: $(LAYOUT_SCRIPTS)
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/estra_opamp.gds doc/estra_opamp_layout.png
 
-# whole sign-off run, the drawn op-amp first, then the filter
+# whole sign-off run of every configuration in signoff/, the drawn op-amp first; each one runs
+# even when an earlier one fails, and the target fails if any did
+CONFIGS := $(OPAMP_CONFIG) $(filter-out $(OPAMP_CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
 signoff: model layout
-	signoff run $(OPAMP_CONFIG)
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the test command of the README
 check: test signoff

@@ -21,6 +21,7 @@ SWEEP_CORNERS = ["tt", "slow_cold", "fast_hot"]
 BLOCK_AC = "dec 20 1e-4 1e9"
 BLOCK_DC_STOP = 2.2
 BLOCK_DC_STEP = 0.01
+BLOCK_RAMP_S = 50e-6
 TONE_HZ = 100e3
 TONE_PEAK = 0.6
 TONE_TRAN = "tran 2n 100u 0 5n"
@@ -84,6 +85,15 @@ def block_deck(setup):
     return write_deck(setup.folder / "block.sp", "* ESTRA op-amp block", lines)
 
 
+def block_ramp_deck(setup):
+    """The block deck with its input a slow ramp from zero, in place of a DC sweep."""
+    text = block_deck(setup).read_text()
+    source_line = next(line for line in BLOCK_STIMULUS if line.startswith("vdiff "))
+    ramp_line = f"vdiff diff 0 dc 0 pwl(0 0 {BLOCK_RAMP_S:g} {BLOCK_DC_STOP})"
+    return write_deck(setup.folder / "block_ramp.sp", "* ESTRA op-amp block, input ramp",
+                      text.replace(source_line, ramp_line).splitlines()[1:-1])
+
+
 def model_block_deck(setup, name, cards):
     lines = [f".include {setup.header}", "vdd vdd 0 {vdd}"] + BLOCK_STIMULUS
     for suffix, parameters in cards.items():
@@ -143,26 +153,27 @@ def block_parameters(setup, session):
     log(f"block: A0 {20 * math.log10(loop['a0']):.1f} dB, gain-bandwidth {loop['gbw'] / 1e6:.2f} MHz, "
         f"second pole {loop['fp2'] / 1e6:.2f} MHz, unity gain at {loop['unity'] / 1e6:.2f} MHz")
 
-    # closed-loop DC sweep up to the output limit
-    log(f"block: DC sweep of the input, 0 to {BLOCK_DC_STOP} V")
-    # ngspice's transfer-curve iteration limit (itl2, 50 by default) raised, because one point of
-    # the sweep at fast_hot came back as zeros after gmin and source stepping
-    session.run([
-        "option itl2=500",
-        f"dc vdiff 0 {BLOCK_DC_STOP} {BLOCK_DC_STEP}",
-        "let vin = v(diff)",
-        "let vod = v(outp)-v(outn)",
-        *ngspice.wrdata_lines("block_dc.txt", ["vin", "vod"]),
-        "destroy all",
-    ], outputs=fresh(session, "block_dc.txt"))
-    table = ngspice.read_table(setup.folder / "block_dc.txt", ["vin", "vod"])
-    vlim = model.output_limit(table["vin"], table["vod"])
-    log(f"block: closed-loop gain halves at {vlim:.3f} V differential out")
-
     # third harmonic at full scale
     log(f"block: {TONE_HZ / 1e3:g} kHz tone, {2 * TONE_PEAK:g} Vpp differential")
     transistor = tone_run(session, "block_tone", [""])[0]
     log(f"block: transistor HD3 {hd3_dbc(transistor):.2f} dBc")
+
+    # closed-loop transfer up to the output limit, from a slow ramp of the input: a DC sweep
+    # of the extracted op-amp needed gmin stepping at every point, about 3 s a point
+    log(f"block: input ramp 0 to {BLOCK_DC_STOP} V in {BLOCK_RAMP_S * 1e6:g} us")
+    source(session, block_ramp_deck(setup))
+    session.run([
+        "option reltol=1e-4",
+        f"tran 20n {BLOCK_RAMP_S:g} 0 50n",
+        "let vin = v(diff)",
+        "let vod = v(outp)-v(outn)",
+        *ngspice.wrdata_lines("block_ramp.txt", ["vin", "vod"]),
+        "destroy all",
+    ], outputs=fresh(session, "block_ramp.txt"))
+    table = ngspice.read_table(setup.folder / "block_ramp.txt", ["time", "vin", "vod"])
+    vin, vod = model.ramp_sweep(table["time"], table["vin"], table["vod"], BLOCK_DC_STOP, BLOCK_DC_STEP)
+    vlim = model.output_limit(vin, vod)
+    log(f"block: closed-loop gain halves at {vlim:.3f} V differential out")
 
     # k3 from two model runs around the transistor's third harmonic
     parameters = {"a0": loop["a0"], "gbw": loop["gbw"], "fp2": loop["fp2"], "vlim": vlim}

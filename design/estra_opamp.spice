@@ -88,15 +88,17 @@ xmce cmref cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=5.8 as=5.8
 
 * start-up pull-down
 * With every output near 0 V the input pairs are starved and nothing pulls l1 down. The
-* comparator lifts start while cmsense is more than about 0.2 V below vcm. A lower trip is
+* comparator lifts start while cmsense is more than about 0.13 V below vcm. A lower trip is
 * not enough, because the second integrator's inputs sit at the first op-amp's output level
 * and its input pair needs them near 0.7 V before it takes over.
 xmqt qtail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA, drawn alone because no 2.5 um finger count gives it
-xmqa vdd cmsense qtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight times xmqb, for a trip 0.19 to 0.23 V below vcm
+xmqa vdd cmsense qtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight times xmqb, for a trip 0.12 to 0.15 V below vcm (0.78 V at ss, 0.75 V at ff)
 xmqb qsense vcm qtail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqd qsense qsense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqm start qsense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmqs start nbias vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 3.2 uA against the 4 uA tail, drawn alone like xmqt
+* xmqs sinks half the comparator's tail: with cmsense low, qtail sits near 0.16 V at slow_cold and
+* xmqt near triode, and with 3.2 uA one mismatch sample held a latched state with start low.
+xmqs start nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA against the 4 uA tail, drawn alone like xmqt
 xmsu1 l1 start vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers the 77 uA load when on
 xmsu2 l2 start vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -74,6 +74,26 @@ def open_loop(frequency, gain):
             "phase_ref_deg": phase_ref, "gain_ref": magnitude_ref}
 
 
+def ramp_sweep(time, vin, vod, stop, step):
+    """A slow transient ramp of the input from zero, resampled onto a rising grid of inputs."""
+    time, vin, vod = (np.asarray(v, dtype=float) for v in (time, vin, vod))
+    if not (len(time) == len(vin) == len(vod)) or len(time) < 2:
+        raise ModelError("ramp columns differ in length or hold under two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vin)) and np.all(np.isfinite(vod))):
+        raise ModelError("ramp holds NaN")
+    if np.any(np.diff(time) < 0):
+        raise ModelError("ramp time is not monotonic")
+    # breakpoints repeat a time point; the input itself must rise from zero to the stop
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    vin, vod = vin[keep], vod[keep]
+    if abs(vin[0]) > 1e-9 or np.any(np.diff(vin) <= 0):
+        raise ModelError("ramp must start at zero and rise")
+    if vin[-1] < stop - 1e-9:
+        raise ModelError(f"ramp ends at {vin[-1]:g} V, short of {stop:g} V")
+    grid = np.arange(0, stop + step / 2, step)
+    return grid, np.interp(grid, vin, vod)
+
+
 def output_limit(vin, vod):
     """Output where the closed-loop gain of a DC sweep from zero has fallen to half."""
     vin, vod = _vectors(np.asarray(vin, dtype=float), np.asarray(vod, dtype=float))

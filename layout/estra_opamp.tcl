@@ -637,7 +637,7 @@ foreach {name w nf xc} {
     xmn0 2.5 2 173.045
     xmn3 2.5 1 176.27
     xmct 2.5 4 180.785
-    xmqs 1.6 1 185.3
+    xmqs 1 1 185.3
 } {
     mos $name nfet_01v8 $w 1 $nf $xc [expr {197.3 + $w / 2.0}] 1
 }

@@ -79,6 +79,29 @@ def test_output_limit_needs_a_limit():
         model.output_limit(vin, np.full_like(vin, np.nan))
 
 
+def test_ramp_sweep_of_a_clipped_ramp():
+    # a ramp of uneven time steps, with a repeated breakpoint, through 1.5 tanh(x / 1.5)
+    time = np.concatenate(([0.0], np.cumsum(np.random.default_rng(3).uniform(1e-9, 4e-8, 4000))))
+    time = np.insert(time, 2000, time[2000])
+    vin = 2.6 * time / time[-1]
+    vin_grid, vod = model.ramp_sweep(time, vin, -1.5 * np.tanh(vin / 1.5), 2.5, 0.01)
+    assert vin_grid[0] == 0 and vin_grid[-1] == pytest.approx(2.5)
+    assert model.output_limit(vin_grid, vod) == pytest.approx(1.5 / math.sqrt(2), rel=2e-3)
+
+
+def test_ramp_sweep_refuses_a_garbled_ramp():
+    time = np.linspace(0, 50e-6, 501)
+    vin = 2.2 * time / time[-1]
+    with pytest.raises(ModelError, match="start at zero"):
+        model.ramp_sweep(time, vin[::-1], -vin, 2.2, 0.01)
+    with pytest.raises(ModelError, match="short of"):
+        model.ramp_sweep(time, vin / 2, -vin, 2.2, 0.01)
+    with pytest.raises(ModelError, match="NaN"):
+        model.ramp_sweep(time, vin, np.full_like(vin, np.nan), 2.2, 0.01)
+    with pytest.raises(ModelError, match="length"):
+        model.ramp_sweep(time, vin[:-1], -vin, 2.2, 0.01)
+
+
 def harmonic_pair(relative, phase=0.4, amplitude=0.6):
     """Fundamental and third of a tone whose third is `relative` times it after the phase is taken out."""
     first = amplitude * np.exp(1j * phase)

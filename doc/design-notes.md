@@ -42,7 +42,10 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 
 - 2026-12-25, drawable schematic at tt (`signoff sim signoff/estra.toml opamp_gain trim hd3 noise model stability startup startup_dead --corner tt --schematic`, before the filter resistors were rescaled), against the figures of the schematic before it was made drawable: op-amp gain 166.4 dB (166.2), pm_differential 91.3 deg (92.1), pm_cmfb 75.5 deg (73.7), pm_auxiliary 58.7 deg on AuxP's common-mode loop (63.9), HD3 -102.7 dBc (-103.1), noise 67.4 uVrms (66.9), power 3.46 mW (3.67), start-up from the dead state 0.19 us (0.30), output common mode 0.889 V (0.900). Power fell because the NMOS sinks now share xmn0's 2.5 um finger, so the mirror ratios are the drawn ones.
 - 2026-12-25, Q of the trimmed filter on the schematic (trim bench): 0.7937 at slow_cold, 0.7864 at tt, 0.7771 at fast_hot, 9.9 to 12.2 % over 0.707. Cause: the op-amps' finite bandwidth lifts Q and lowers w0. Scaling RQ alone by 0.89 centred Q but moved the -3 dB frequency down by 10 %, and slow_cold then ran out of code (code 0, 5.99 % after trim). Fix: every filter resistor scaled by 0.909 (R = 14.55 kohm), then RQ set for the centre: after the rescale the trimmed Q read 0.7216 (slow_cold), 0.7147 (tt) and 0.7078 (fast_hot) with RQ at l = 79.89 um, and RQ moved to 79.02 um for the centre. RQ is set again on the extracted op-amps.
-- 2026-12-25, whole `signoff run signoff/estra.toml` on the schematic with RQ at 79.02 um: the model bench stopped at fast_hot with "DC sweep must start at zero and rise", because one point of the block's DC sweep (input 0.11 V) came back as zeros after ngspice's gmin and source stepping. The measurement refused the garbled sweep, as it must. Fix: the DC sweep raises ngspice's transfer-curve iteration limit (itl2).
+- 2026-12-25, whole `signoff run signoff/estra.toml` on the schematic with RQ at 79.02 um: the model bench stopped at fast_hot with "DC sweep must start at zero and rise", because one point of the block's DC sweep (input 0.11 V) came back as zeros after ngspice's gmin and source stepping. The measurement refused the garbled sweep, as it must. On the extracted op-amp the sweep is too slow as well: with the transfer-curve iteration limit raised (itl2 = 500) the model bench ran past its 10 minutes at slow_cold (`signoff sim signoff/estra.toml model --corner slow_cold`), and in a scratch run with the default limit a 45-point sweep took 149 s, with gmin stepping at the points. Fix: the output limit comes from a 50 us ramp of the input in a transient, resampled onto a 10 mV grid of inputs (8 s in a scratch run against 149 s for a 50 mV DC sweep, closed-loop limit 1.33 V both ways). The model bench then took 111 s at slow_cold.
+- 2026-12-25, bench times at slow_cold on the extracted op-amp (`signoff sim signoff/estra.toml BENCH --corner slow_cold -j 1`, eight benches at once on 8 cores): opamp_gain 808 s for 11 runs (34 s to 2.3 min a run), stability 592 s (against its 10 minutes), hd3 280 s, noise 112 s, model 111 s (after the ramp), startup_dead 65 s, startup 47 s, trim 44 s. Each bench's minutes is now about twice its time.
+- 2026-12-25, opamp_dc_gain_mismatch on the extracted op-amp at slow_cold, sample 9: -14.4 dB. The operating point held OTA1 with one output low, l2 at 1.61 V, AuxN's output gcp2 at 0 V and the pair's tail at 25 mV, and a 40 us transient from it stayed there, so it is a second stable state, not a solver artefact; a supply ramp reached the right state. The start-up comparator did not lift start (0.30 V): with cmsense low, qtail sat at 0.16 V and xmqt near triode, and the 3.2 uA of xmqs against the 4 uA tail left too little margin for the mismatch of the W = 1 um devices. Fix: xmqs at 2 uA (W = 1 um). With it, the same sample's operating point came out right (OTA1 gain 152.6 dB), also from a nodeset on the latched state. The trip moved from 0.65 to 0.70 V to 0.75 to 0.78 V of output common mode (comparator alone, ss, tt, ff), still 0.1 V or more below the normal common mode and above the 0.42 V false point that set the trip first.
+- 2026-12-25, Q of the trimmed filter on the extracted op-amps (trim bench at each corner, RQ at 79.02 um): 0.7231 at slow_cold, 0.7105 at tt, 0.7032 at fast_hot (+2.27 % to -0.56 %). Fix: RQ at 78.33 um for the centre, which read 0.7169 (+1.39 %), 0.7044 (-0.38 %) and 0.6971 (-1.41 %), with the trimmed -3 dB frequency 1.39 %, 1.93 % and 1.43 % from 1 MHz. slow_cold sits at code 0 (untrimmed -23.5 %), so the filter resistors stay at 14.55 kohm: 1 % less would leave slow_cold 3.4 % high at code 0.
 - 2026-12-25, layout, Magic's MIM rules: capm.11 wants 1.34 um from a MIM capacitor to any other metal3, and a metal3 strap that joins two MIM plates is flagged, so each unit has its own strap and units sit 8.1 um or more apart. Magic extracts a poly resistor's length as drawn, so the schematic's lengths are the drawn body lengths.
 - 2026-12-25, layout, Magic drops the rpm implant of a poly resistor cell that was already written in the same session, which the aux scripts do before the top cell. Fix: the top script extracts the hierarchy once before it writes the GDS, which clears that state.
 
