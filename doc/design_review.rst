@@ -1,7 +1,7 @@
 Design review of the ESTRA plan
 ===============================
 
-The plan was reviewed against the specification before design work, by reading and hand calculation. A second set of cases came later from another reading of the plan. Each finding below names the case that fails, its severity, the fix that the design carries and the bench or test that covers it. The status column gives the result of the whole sign-off run of commit 06ca949 on 2026-12-24 on the schematic, with the op-amp not yet drawn or extracted.
+The plan was reviewed against the specification before design work, by reading and hand calculation. A second set of cases came later from another reading of the plan. Each finding below names the case that fails, its severity, the fix that the design carries and the bench or test that covers it. The status column gives the result of the whole sign-off runs of commit 699b1ab on 2026-12-25 (`signoff run` of signoff/estra_opamp.toml and signoff/estra.toml, both SIGNOFF PASS), with the extracted op-amp in both integrators, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +18,25 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - nfet_01v8_lvt switch in an isolated p-well with its body on the virtual ground, L = 1 um, W scaled per unit for Ron x C near 0.8 ns at ss, 1.62 V, -40 C.
      - trim and hd3 benches at slow_cold, crossing run at codes 0 and 15
-     - met at every corner (trim 0.28 to 1.22 %, hd3 -80 dBc or lower), codes 0 and 15 in the crossing runs
+     - met at every corner (trim 1.39 to 1.93 %, hd3 -80.1 dBc or lower); codes 0 and 15 in the crossing runs of commit 699b1ab, HD3 -75.6 dBc at worst
    * - DR-02
      - A common-mode probe at the op-amp outputs cuts only the weak outside path and misses the CMFB.
      - serious
      - The common-mode loop is broken at net ``cmfb`` inside the op-amp, a plain net name that extraction keeps.
      - stability bench (pm_cm_deg), loop-gain tests
-     - met, pm_cm_deg 67.8 deg or more
+     - met, pm_cm_deg 83.6 deg or more
    * - DR-03
      - vcm made from a fixed current through a resistor moves from 0.80 to 0.98 V over the corners.
      - serious
      - The 0.9 V reference comes in on the vcm pin and ibias is a fixed 10 uA in every bench (see case R2-2).
      - startup bench (settle_us, vocm_v) at every corner
-     - met, output common mode 0.881 to 0.923 V
+     - met, output common mode 0.878 to 0.904 V
    * - DR-04
      - A fixed X1 collapses the input device's Vds at fast_hot and costs 30 to 40 dB of gain.
      - serious
      - vrefx is made from vcm through an lvt replica of the input device plus a fixed margin.
      - opamp_gain at fast_hot, trim bench 85 C check
-     - met, 155.5 dB at fast_hot, 85 C drift 3.6 % or less
+     - met, 153.7 dB at fast_hot, drift at -40 and 85 C 4.9 % or less
    * - DR-05
      - A plain CASFVF cannot hold AuxN's reference near VDD at fast_hot, so MCP leaves saturation.
      - serious
@@ -48,7 +48,7 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - MCN is nfet_01v8_lvt with L of 0.5 um or more.
      - opamp_gain at slow_cold
-     - met, 166.4 dB at slow_cold
+     - met, 164.7 dB at slow_cold
    * - DR-07
      - Standard PMOS thresholds pull L1 too low at slow_cold.
      - serious
@@ -60,19 +60,19 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - 1/f corner at or below 100 kHz, CMFB steers a split-off part of the load current.
      - pm_cmfb and output_noise at every corner
-     - met, pm_cm 67.8 deg or more, noise 70.4 uVrms or less
+     - met, pm_cm 83.6 deg or more, noise 70.7 uVrms or less
    * - DR-09
      - A dead loop never crosses 0 dB and passes a lowest-margin row.
      - serious
      - The margin routine reports no margin for such a loop, and its group figure is then not printed, so the row fails.
      - tests/test_loopgain.py (loop that never crosses)
-     - test in place and passing
+     - test in place and passing in make check
    * - DR-10
      - OTA1's in-network gain read with the input driving is at round-off level.
      - serious
      - Each op-amp's gain is read with a 1 Mohm excitation into OTA2's summing nodes and a quiet input, and OTA2's gain is read both ways.
      - opamp_gain bench, goal gain2_agree_db of at most 1 dB
-     - met, the two readings of OTA2 agree within 0.0005 dB
+     - met, the two readings of OTA2 agree within 0.0003 dB
    * - DR-11
      - HD3 target of -80 dBc assumed more loop gain than OTA2 has at 100 kHz.
      - minor
@@ -84,34 +84,64 @@ The plan was reviewed against the specification before design work, by reading a
      - minor
      - The noise bench trims first. The untrimmed-spread stretch row may print unmet at fast_hot.
      - noise and trim benches
-     - noise met after trim, untrimmed spread prints unmet at fast_hot (+33.3 %)
+     - noise met after trim, untrimmed spread prints unmet at fast_hot (+30.8 %)
    * - DR-13
      - Power shares did not add up.
      - minor
      - 0.75 mA per op-amp planned.
      - supply_power at tt
-     - met, 3.67 mW at tt
+     - met, 3.46 mW at tt
    * - DR-14
      - Worst trim residual is 2.7 %, not 2.5 %.
      - minor
      - Budget corrected.
      - f3db_trimmed at every corner
-     - met, 1.22 % worst
+     - met, 1.93 % worst
    * - DR-15
      - The MIM model has no bottom-plate parasitic.
      - minor
      - The bank carries an estimated 2 % of each plate's capacitance to substrate.
      - trim and stability benches
-     - in the schematic, trim and stability met
+     - in the bank's schematic, trim and stability met
    * - R2-1
      - At slow_cold the filter can sit with every op-amp output at 0 V when the input common mode rises last. Both input pairs are off, L1 rises to VDD and nothing pulls it down.
      - serious
      - The op-amp carries a pull-down on L1 that acts only when the output common mode is far below vcm.
      - startup_dead bench and its row startup_from_dead_state, at every corner
-     - met, recovery in 0.27 to 0.33 us, and the planted fault that grounds the pull-down fails the row
+     - met, recovery in 0.24 to 0.57 us on the extracted op-amps; the planted fault, now in the layout script and the schematic alike, fails the row
    * - R2-2
      - The benches made ibias track res_high_po, which hides a 0.1 V common-mode error for a user who supplies the specified fixed 10 uA.
      - serious
      - vcm is a pin driven with 0.9 V, every bench drives ibias with a fixed 10 uA, and the output common mode is checked against 0.9 V itself.
      - startup bench, row output_cm_fixed_bias, at every corner
-     - met, 0.881 to 0.923 V
+     - met, 0.878 to 0.904 V
+   * - LR-01
+     - AuxP's input devices and replica have their body on their source node p; in a well at vdd LVS fails, and p+ at vdd in a well at p is a latch-up trigger.
+     - serious
+     - xmi1, xmi2, xmr and their dummies share an n-well of their own, tapped to p and spaced from the vdd wells.
+     - lvs of signoff/estra_opamp.toml, the aux loop margins on the extracted netlist
+     - LVS match; lowest auxiliary margin 61.1 deg (tt) on the extracted op-amps
+   * - LR-02
+     - The bias family cannot share one finger width as sized; forcing one moves xmqt and xmqs by 25 to 56 %.
+     - serious
+     - A 2.5 um finger for the matched devices, with xmqt and xmqs drawn singly at their widths.
+     - lvs, startup_from_dead_state on the extracted netlist
+     - LVS match; recovery 0.24 to 0.57 us. xmqs is now 1 um wide (2 uA), after a mismatch sample on the extracted op-amp held a latched state at slow_cold (doc/design-notes.md)
+   * - LR-03
+     - The layout key disarms both circuit faults, because every bench then simulates the extracted netlist.
+     - serious
+     - Each circuit fault patches the layout script and the schematic alike and is built with make layout model.
+     - faults check of signoff/estra.toml
+     - both faults caught (model_gbw and startup_from_dead_state)
+   * - LR-04
+     - A block bench that sources 10 uA into the op-amp's ibias pin, a PMOS diode to vdd, turns the bias off.
+     - serious
+     - benches/opamp_block.sp draws 10 uA out of the pin and prints the pin voltage.
+     - opamp_block_dc_gain and opamp_block_bias_pin at every corner
+     - met, 158.7 dB or more, pin at 0.31 V or more (slow_cold) against the 0.3 V own row
+   * - LR-05
+     - Extraction multiplies bench time, and a time-out fails a row.
+     - serious
+     - Each bench timed at slow_cold on the extracted op-amp, minutes about twice that; fingers as wide as matching and tap reach allow.
+     - the whole sign-off run in CI under 30 minutes
+     - bench times in doc/design-notes.md; the filter's run took 14 minutes on 8 cores; the whole CI run: see the closing figures in the README

@@ -39,31 +39,39 @@ The default code is 6 (0110) on both integrators. Apply the code that the trim p
 | estra_bias | design/estra_bias.spice | 10 uA mirrors to both op-amps |
 | estra_capbank | design/estra_capbank.spice | 7.5 pF fixed MIM plus a 4-bit bank of 0.4 pF units, nfet_01v8_lvt switches at the summing node |
 
+The op-amp is drawn in Magic by three Tcl scripts, layout/estra_auxp.tcl, layout/estra_auxn.tcl and layout/estra_opamp.tcl, which call the kit's device generators and draw every wire and via at explicit coordinates. The top cell places both auxiliary amplifiers, a common-centroid input quad with dummies, the Miller units each on its own wire, guard rings and metal3 supply rails, and labels every port and every stability break net on metal. `make layout` writes build/layout/estra_opamp.gds; signoff/estra_opamp.toml signs the drawn op-amp off (DRC in the kit's KLayout deck and in Magic's full rules, LVS, and its block bench on the extracted netlist), and signoff/estra.toml simulates that extracted netlist in both integrators for every row.
+
+![estra_opamp layout](doc/estra_opamp_layout.png)
+
+doc/estra_opamp_layout.png is rendered from the GDS by `make layout-png` (layout/render.py).
+
 ## Results
 
-The whole sign-off run of commit 06ca949 on 2026-12-24 ended SIGNOFF PASS, with every locked row met at tt, slow_cold and fast_hot on the schematic. The op-amp is not drawn yet, so no figure comes from an extracted layout (see Open items). The worst corner of each row:
+The whole sign-off run of commit 699b1ab on 2026-12-25 ended SIGNOFF PASS for both configurations: signoff/estra_opamp.toml (the drawn op-amp: DRC, LVS, its block bench on the extracted netlist and the layout fault) and signoff/estra.toml (the filter, 14 minutes on 8 cores), with every locked row met at tt, slow_cold and fast_hot and the extracted op-amp in both integrators. The worst corner of each row, each figure marked by the netlist it came from:
 
-| row | limit | worst | at |
-|---|---|---|---|
-| op-amp DC gain in the network | 90 dB min | 155.5 dB | fast_hot |
-| the same, 10 mismatch samples | 90 dB min | 115.5 dB | tt |
-| differential phase margin | 55 deg min | 76.6 deg | fast_hot |
-| CMFB phase margin | 45 deg min | 67.8 deg | fast_hot |
-| auxiliary loop margins | 45 deg min | 63.9 deg | tt |
-| -3 dB frequency after trim at 27 C | 3 % max | 1.22 % | tt |
-| -3 dB frequency at -40 and 85 C, code held | 10 % max | 4.00 % | tt |
-| -3 dB frequency at the default code | +-5 % at tt | +1.22 % | tt |
-| HD3 at 100 kHz, 1.2 Vpp differential | -66 dBc max | -80.1 dBc | fast_hot |
-| output noise, 1 kHz to 2 MHz | 150 uVrms max | 70.4 uVrms | fast_hot |
-| supply power | 5.0 mW max | 3.67 mW | tt |
-| start-up time | 20 us max | 0.05 us | slow_cold |
-| model against transistors, -3 dB frequency | 2 % max | 0.079 % | tt |
+| row | limit | worst | at | source |
+|---|---|---|---|---|
+| op-amp DC gain in the network | 90 dB min | 153.7 dB | fast_hot | extracted |
+| the same, 10 mismatch samples | 90 dB min | 123.5 dB | tt | extracted |
+| op-amp DC gain at typical (stretch) | 110 dB min | 164.0 dB | tt | extracted |
+| differential phase margin | 55 deg min | 77.3 deg | fast_hot | extracted |
+| CMFB phase margin | 45 deg min | 83.6 deg | fast_hot | extracted |
+| auxiliary loop margins | 45 deg min | 61.1 deg | tt | extracted |
+| -3 dB frequency after trim at 27 C | 3 % max | 1.93 % | tt | extracted |
+| -3 dB frequency at -40 and 85 C, code held | 10 % max | 4.91 % | tt | extracted |
+| -3 dB frequency at the default code | +-5 % at tt | -1.93 % | tt | extracted |
+| HD3 at 100 kHz, 1.2 Vpp differential | -66 dBc max | -80.1 dBc | fast_hot | extracted |
+| output noise, 1 kHz to 2 MHz | 150 uVrms max | 70.7 uVrms | fast_hot | extracted |
+| supply power | 5.0 mW max | 3.46 mW | tt | extracted |
+| start-up time | 20 us max | 0.05 us | fast_hot | extracted |
+| model against transistors, -3 dB frequency | 2 % max | 0.19 % | tt | model against extracted |
+| drawn op-amp alone in its block bench, DC gain | 90 dB min | 158.7 dB | fast_hot | extracted |
 
-The dynamic range stretch row is met (75.6 dB at fast_hot) and the untrimmed spread stretch row misses at fast_hot (+33.3 %, trimmed to 0.87 %). doc/datasheet.md has every figure at every corner, the trim codes, the model's IM3 and trim sweep and the error budget.
+The bias block, the trim banks and the filter's resistors are simulated from their schematics in every run. The dynamic range stretch row is met (75.6 dB at fast_hot) and the untrimmed spread stretch row misses at fast_hot (+30.8 %, trimmed to 1.43 %). The project's own rows (Q after trim within 3 % of 0.707, the model's gain-bandwidth within 25 to 40 MHz, start-up from the dead state, the output common mode with a fixed bias, the two readings of OTA2's gain, the drawn op-amp's bias pin) are met at every corner. The three planted faults were caught in those runs: one Miller unit a side (model_gbw), the start-up pull-downs on vss (startup_from_dead_state) and one Miller unit left off its wire in the layout (lvs). doc/datasheet.md has every figure at every corner, the trim codes, the model and the error budget.
 
 ## Getting started
 
-You need ngspice 45, OpenVAF, the SKY130 kit under $PDK_ROOT, Python 3.11 with numpy and pytest, and the sign-off command `signoff`, which the project needs as a tool and does not contain. Only a run whose last line is SIGNOFF PASS is signed off.
+You need ngspice 45, OpenVAF, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), the SKY130 kit under $PDK_ROOT, Python 3.11 with numpy and pytest, and the sign-off command `signoff`, which the project needs as a tool and does not contain. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Run the filter's response, trim and HD3 at the typical corner:
 
@@ -85,8 +93,8 @@ Run the tests and the whole sign-off, which is the project's test command:
 | `make layout` | draws the op-amp in batch Magic and writes build/layout/estra_opamp.gds |
 | `make layout-png` | renders doc/estra_opamp_layout.png from that GDS with KLayout |
 
-CI runs `.ci/run`, which installs the Python packages, checks that every tool is on the PATH, prints the open items of signoff/pending and calls `make check`.
+CI runs `.ci/run`, which installs the Python packages, checks that every tool is on the PATH (it fails when magic, netgen or klayout is missing), prints the open items of signoff/pending and calls `make check`. That builds the model and the layout from source and runs `signoff run` on every configuration in signoff/, the drawn op-amp's first.
 
 ## Open items
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, with its reason, and CI prints it. The op-amp's layout, its own analog configuration, the extracted netlist in both integrators and the layout fault are not built yet, so the rows that the specification judges on the extracted op-amp are met only on the schematic so far. The sign-off verdict above covers the configuration as it stands, and it does not cover those open parts.
+signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, with its reason, and CI prints it. Every part of the specification is built. One row stands there for the sign-off tool: its values.csv marks every filter row "schematic", because the bias block and the trim banks stay schematics beside the extracted op-amp. The model's trim sweep and two-tone IM3 in doc/datasheet.md still come from the earlier run on the schematic op-amp.
