@@ -144,4 +144,4 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - Each bench timed at slow_cold on the extracted op-amp, minutes about twice that; fingers as wide as matching and tap reach allow.
      - the whole sign-off run in CI under 30 minutes
-     - bench times in doc/design-notes.md; the filter's run took 14 minutes on 8 cores; the whole CI run: see the closing figures in the README
+     - bench times in doc/design-notes.md; the whole .ci/run on a clean clone of commit d331d6e with an empty HOME took 12 minutes (716 s) on 8 cores (both configurations SIGNOFF PASS)
