@@ -19,8 +19,8 @@ CELLS = ["estra_opamp", "estra_bias", "estra_capbank"]
 SWEEP_CORNERS = ["tt", "slow_cold", "fast_hot"]
 
 BLOCK_AC = "dec 20 1e-4 1e9"
-BLOCK_DC_STOP = 2.2
-BLOCK_DC_STEP = 0.01
+BLOCK_RAMP_STOP = 2.2
+BLOCK_RAMP_GRID = 0.01
 BLOCK_RAMP_S = 50e-6
 TONE_HZ = 100e3
 TONE_PEAK = 0.6
@@ -35,16 +35,20 @@ IM3_TONE_PEAK = 0.3
 IM3_TRAN = "tran 5n 300u 0 5n"
 SOURCE_OHMS = 200
 
-BLOCK_STIMULUS = [
-    "* bias, reference and differential source",
-    "ibias vdd ibias dc 10u",
-    "vcmref vcmref 0 dc 0.9",
-    "rvcm vcmref vcm 1k",
-    f"vdiff diff 0 dc 0 ac 1 sin(0 {TONE_PEAK} {TONE_HZ:g})",
-    "vcmin cmin 0 dc 0.9",
-    "esrcp srcp cmin diff 0 0.5",
-    "esrcn srcn cmin diff 0 -0.5",
-]
+TONE_SOURCE = f"vdiff diff 0 dc 0 ac 1 sin(0 {TONE_PEAK} {TONE_HZ:g})"
+RAMP_SOURCE = f"vdiff diff 0 dc 0 pwl(0 0 {BLOCK_RAMP_S:g} {BLOCK_RAMP_STOP})"
+
+
+def block_stimulus(source_line=TONE_SOURCE):
+    """Bias, reference and the differential source, which is the tone or the slow ramp."""
+    return ["* bias, reference and differential source",
+            "ibias vdd ibias dc 10u",
+            "vcmref vcmref 0 dc 0.9",
+            "rvcm vcmref vcm 1k",
+            source_line,
+            "vcmin cmin 0 dc 0.9",
+            "esrcp srcp cmin diff 0 0.5",
+            "esrcn srcn cmin diff 0 -0.5"]
 
 
 def block_network(suffix, opamp_line):
@@ -77,25 +81,16 @@ def load_model(setup):
         init.write(f"osdi {osdi}\n")
 
 
-def block_deck(setup):
+def block_deck(setup, name="block.sp", source_line=TONE_SOURCE):
     lines = [f".include {setup.header}", f".include {setup.netlist}", "vdd vdd 0 {vdd}"]
-    lines += BLOCK_STIMULUS + ngspice.temperature_probe()
+    lines += block_stimulus(source_line) + ngspice.temperature_probe()
     lines += ["* bias block, its second output tied off", "xbias ibias ib vdd vdd 0 estra_bias"]
     lines += block_network("", "xopamp sn{s} sp{s} outp{s} outn{s} vcm ib{s} vdd 0 estra_opamp")
-    return write_deck(setup.folder / "block.sp", "* ESTRA op-amp block", lines)
-
-
-def block_ramp_deck(setup):
-    """The block deck with its input a slow ramp from zero, in place of a DC sweep."""
-    text = block_deck(setup).read_text()
-    source_line = next(line for line in BLOCK_STIMULUS if line.startswith("vdiff "))
-    ramp_line = f"vdiff diff 0 dc 0 pwl(0 0 {BLOCK_RAMP_S:g} {BLOCK_DC_STOP})"
-    return write_deck(setup.folder / "block_ramp.sp", "* ESTRA op-amp block, input ramp",
-                      text.replace(source_line, ramp_line).splitlines()[1:-1])
+    return write_deck(setup.folder / name, "* ESTRA op-amp block", lines)
 
 
 def model_block_deck(setup, name, cards):
-    lines = [f".include {setup.header}", "vdd vdd 0 {vdd}"] + BLOCK_STIMULUS
+    lines = [f".include {setup.header}", "vdd vdd 0 {vdd}"] + block_stimulus()
     for suffix, parameters in cards.items():
         lines.append(model.model_card(f"card{suffix}", parameters))
         lines += block_network(suffix, f"nopamp{{s}} sn{{s}} sp{{s}} outp{{s}} outn{{s}} vcm ib{{s}} vdd 0 card{suffix}")
@@ -160,8 +155,8 @@ def block_parameters(setup, session):
 
     # closed-loop transfer up to the output limit, from a slow ramp of the input: a DC sweep
     # of the extracted op-amp needed gmin stepping at every point, about 3 s a point
-    log(f"block: input ramp 0 to {BLOCK_DC_STOP} V in {BLOCK_RAMP_S * 1e6:g} us")
-    source(session, block_ramp_deck(setup))
+    log(f"block: input ramp 0 to {BLOCK_RAMP_STOP} V in {BLOCK_RAMP_S * 1e6:g} us")
+    source(session, block_deck(setup, "block_ramp.sp", RAMP_SOURCE))
     session.run([
         "option reltol=1e-4",
         f"tran 20n {BLOCK_RAMP_S:g} 0 50n",
@@ -171,7 +166,7 @@ def block_parameters(setup, session):
         "destroy all",
     ], outputs=fresh(session, "block_ramp.txt"))
     table = ngspice.read_table(setup.folder / "block_ramp.txt", ["time", "vin", "vod"])
-    vin, vod = model.ramp_sweep(table["time"], table["vin"], table["vod"], BLOCK_DC_STOP, BLOCK_DC_STEP)
+    vin, vod = model.ramp_sweep(table["time"], table["vin"], table["vod"], BLOCK_RAMP_STOP, BLOCK_RAMP_GRID)
     vlim = model.output_limit(vin, vod)
     log(f"block: closed-loop gain halves at {vlim:.3f} V differential out")
 

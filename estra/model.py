@@ -95,14 +95,14 @@ def ramp_sweep(time, vin, vod, stop, step):
 
 
 def output_limit(vin, vod):
-    """Output where the closed-loop gain of a DC sweep from zero has fallen to half."""
+    """Output where the closed-loop gain of a sweep of the input from zero has fallen to half."""
     vin, vod = _vectors(np.asarray(vin, dtype=float), np.asarray(vod, dtype=float))
     if np.any(np.diff(vin) <= 0) or abs(vin[0]) > 1e-9:
-        raise ModelError("DC sweep must start at zero and rise")
+        raise ModelError("input sweep must start at zero and rise")
     slope = np.abs(np.diff(vod) / np.diff(vin))
     level = slope[0] / 2
     if level <= 0:
-        raise ModelError("DC sweep has no gain at zero")
+        raise ModelError("input sweep has no gain at zero")
     below = np.nonzero(slope < level)[0]
     if len(below) == 0:
         raise ModelError(f"output never limits up to {vin[-1]:g} V in")

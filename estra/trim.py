@@ -34,16 +34,22 @@ def magnitude_db(table):
     return 20 * np.log10(magnitude)
 
 
-def corner_frequency(frequency, gain_db):
-    """-3 dB frequency against the lowest-frequency gain, interpolated on a log axis."""
+def checked_sweep(frequency, values, what):
+    """Frequency and response of an AC sweep as arrays, refused if short, unequal, NaN or unordered."""
     frequency = np.asarray(frequency, dtype=float)
-    gain_db = np.asarray(gain_db, dtype=float)
-    if frequency.shape != gain_db.shape or len(frequency) < 2:
-        raise TrimError("frequency and gain must be equal-length vectors of two or more points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain_db))):
+    values = np.asarray(values)
+    if frequency.shape != values.shape or len(frequency) < 2:
+        raise TrimError(f"frequency and {what} must be equal-length vectors of two or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
         raise TrimError("AC response holds NaN")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise TrimError("frequencies must be positive and rising")
+    return frequency, values
+
+
+def corner_frequency(frequency, gain_db):
+    """-3 dB frequency against the lowest-frequency gain, interpolated on a log axis."""
+    frequency, gain_db = checked_sweep(frequency, np.asarray(gain_db, dtype=float), "gain")
 
     level = gain_db[0] - HALF_POWER_DB
     below = np.nonzero(gain_db < level)[0]
@@ -82,14 +88,8 @@ def error_pct(frequency, target=TARGET_HZ):
 
 def quality_factor(frequency, real, imaginary):
     """Q of a second-order low-pass: the gain where the phase has fallen 90 deg, over the gain at the start."""
-    frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(real, dtype=float) + 1j * np.asarray(imaginary, dtype=float)
-    if frequency.shape != response.shape or len(frequency) < 2:
-        raise TrimError("frequency and response must be equal-length vectors of two or more points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
-        raise TrimError("AC response holds NaN")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise TrimError("frequencies must be positive and rising")
+    frequency, response = checked_sweep(frequency, response, "response")
     if abs(response[0]) == 0:
         raise TrimError("AC response is zero at the first frequency")
 

@@ -264,6 +264,16 @@ proc opamp::mx {side x} {
     return [expr {$side == 1 ? $x : 266.0 - $x}]
 }
 
+# Run channel tracks on metal3, each a column x from y1 to y2 with via2 taps at the listed heights
+proc opamp::tracks {list} {
+    foreach {x y1 y2 taps} $list {
+        vwire metal3 $x $y1 $y2 0.4
+        foreach y $taps {
+            via via2 $x $y
+        }
+    }
+}
+
 # Label a net on a metal rectangle, as a port if asked
 proc opamp::pin {net layer x1 y1 x2 y2 {isPort 0}} {
     rect $layer $x1 $y1 $x2 $y2
@@ -851,7 +861,7 @@ foreach y {12.8 46.5 178.0 308.0} {
 }
 via via2 50.9 5.775
 vwire metal3 50.9 5.775 161.0 0.4
-foreach {x y1 y2 taps} {
+tracks {
     52.1 38.5 65.0 {38.5 65.0}
     53.3 51.0 75.0 {51.0 75.0}
     52.1 100.0 167.0 {100.0 149.8}
@@ -861,11 +871,6 @@ foreach {x y1 y2 taps} {
     56.9 165.0 247.0 {247.0}
     52.1 277.0 318.0 {277.0 297.5 318.0}
     53.3 267.0 294.5 {267.0 294.5}
-} {
-    vwire metal3 $x $y1 $y2 0.4
-    foreach y $taps {
-        via via2 $x $y
-    }
 }
 foreach {y x} {65.0 52.1  75.0 53.3  100.0 52.1  110.0 53.3  237.0 55.7  247.0 56.9  267.0 53.3  277.0 52.1} {
     hwire metal2 $y $x 59.0 0.4
@@ -876,18 +881,13 @@ vwire metal3 216.3 12.8 309.5 0.4
 foreach y {12.8 48.0 178.0 309.5} {
     via via2 216.3 $y
 }
-foreach {x y1 y2 taps} {
+tracks {
     213.9 40.0 65.0 {40.0 65.0}
     212.7 51.8 75.0 {51.8 75.0}
     211.5 185.0 313.2 {313.2}
     210.3 186.5 314.0 {314.0}
     213.9 277.0 320.0 {277.0 299.0 320.0}
     212.7 267.0 295.3 {267.0 295.3}
-} {
-    vwire metal3 $x $y1 $y2 0.4
-    foreach y $taps {
-        via via2 $x $y
-    }
 }
 foreach {y x} {65.0 213.9  75.0 212.7  267.0 212.7  277.0 213.9} {
     hwire metal2 $y 207.0 $x 0.4

@@ -66,17 +66,14 @@ def test_schematic_and_flat_netlist_give_one_margin(tmp_path, needs_ngspice):
     assert results[1].phase_margin == pytest.approx(results[0].phase_margin, abs=1e-3)
 
 
-def test_diode_alone_is_no_load():
+@pytest.mark.parametrize("case, line, message", [
+    ("gate_loads.spice", "diode aux single . mid gates", "no MOS gate"),
+    ("gate_loads_flat.spice", "inner aux single xq g gates", "not found"),
+])
+def test_break_without_loads_fails(case, line, message):
+    # a net whose only gate is its own diode has no load, and a net not in the netlist has none either
     bench = load_bench()
-    netlist = loopgain.Netlist((CASES / "gate_loads.spice").read_text(), "gate_loads.spice")
-    entry = bench.read_table("diode aux single . mid gates")[0]
-    with pytest.raises(LoopError, match="no MOS gate"):
-        bench.build(netlist, entry, "xtop.xamp", top="fbtop")
-
-
-def test_missing_net_fails():
-    bench = load_bench()
-    netlist = loopgain.Netlist((CASES / "gate_loads_flat.spice").read_text(), "gate_loads_flat.spice")
-    entry = bench.read_table("inner aux single xq g gates")[0]
-    with pytest.raises(LoopError, match="not found"):
+    netlist = loopgain.Netlist((CASES / case).read_text(), case)
+    entry = bench.read_table(line)[0]
+    with pytest.raises(LoopError, match=message):
         bench.build(netlist, entry, "xtop.xamp", top="fbtop")
