@@ -39,12 +39,16 @@ class Setup:
                 raise BenchError(f"{path} missing")
         ngspice.prepare_folder(self.folder)
 
-    def deck(self, name, title, netlist_lines=None, extra=(), control=None):
+    def deck(self, name, title, netlist_lines=None, extra=(), control=None, fixture=None,
+             params=DEFAULT_PARAMS):
         """Write a filter deck: header, cells, top level, supply, fixture and extras."""
         if netlist_lines is None:
             netlist_lines = [f".include {self.netlist}", f".include {self.top}"]
+        fixture = self.fixture if fixture is None else Path(fixture).resolve()
+        if not fixture.is_file():
+            raise BenchError(f"{fixture} missing")
         lines = [title, f".include {self.header}"] + list(netlist_lines)
-        lines += ["vdd vdd 0 {vdd}", DEFAULT_PARAMS, f".include {self.fixture}"]
+        lines += ["vdd vdd 0 {vdd}", params, f".include {fixture}"]
         lines += list(extra)
         if control is not None:
             lines += [".control", "set num_threads=1"] + list(control) + [".endc"]
