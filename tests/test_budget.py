@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from estra import budget, trim
-from estra.budget import BudgetError, Opamp, Passives
+from estra import biquad, budget, kit_values, signoff_figures, trim
+from estra.biquad import BudgetError, Opamp, Passives
 
 NOMINAL = Passives(r12=16.0e3, r21=16.0e3, rin=15.8e3 + 200, rq=11.3e3, c1=9.9e-12, c2=9.9e-12)
 CONFIG = CASES / "budget_config.toml"
@@ -39,42 +39,42 @@ def nodal_gain(passives, opamp1, opamp2, frequency):
 
 
 def transfer(passives, opamp1, opamp2, frequency):
-    coefficients, w0 = budget.denominator(passives, opamp1, opamp2)
-    return budget.dc_gain(passives) / np.polynomial.polynomial.polyval(
+    coefficients, w0 = biquad.denominator(passives, opamp1, opamp2)
+    return biquad.dc_gain(passives) / np.polynomial.polynomial.polyval(
         2j * math.pi * frequency / w0, coefficients)
 
 
 # ideal biquad
 
 def test_nominal_values():
-    f0 = budget.natural_frequency(NOMINAL)
-    q = budget.quality_factor(NOMINAL)
-    print(f"f0 {f0 / 1e6:.5f} MHz, Q {q:.5f}, H(0) {budget.dc_gain(NOMINAL):.5f}")
+    f0 = biquad.natural_frequency(NOMINAL)
+    q = biquad.quality_factor(NOMINAL)
+    print(f"f0 {f0 / 1e6:.5f} MHz, Q {q:.5f}, H(0) {biquad.dc_gain(NOMINAL):.5f}")
     assert f0 == pytest.approx(1.005e6, rel=1e-3)
     assert q == pytest.approx(0.706, rel=1e-3)
-    assert budget.dc_gain(NOMINAL) == pytest.approx(1.0, rel=1e-9)
+    assert biquad.dc_gain(NOMINAL) == pytest.approx(1.0, rel=1e-9)
 
-    result = budget.response(NOMINAL)
+    result = biquad.response(NOMINAL)
     assert result.f0 == pytest.approx(f0, rel=1e-9)
     assert result.q == pytest.approx(q, rel=1e-9)
-    assert result.f3db == pytest.approx(f0 * budget.butterworth_ratio(q), rel=1e-6)
+    assert result.f3db == pytest.approx(f0 * biquad.butterworth_ratio(q), rel=1e-6)
 
 
 def test_butterworth_corner_is_f0():
-    assert budget.butterworth_ratio(1 / math.sqrt(2)) == pytest.approx(1.0, abs=1e-12)
-    assert budget.q_slope(1 / math.sqrt(2)) == pytest.approx(1.0, abs=1e-12)
+    assert biquad.butterworth_ratio(1 / math.sqrt(2)) == pytest.approx(1.0, abs=1e-12)
+    assert biquad.q_slope(1 / math.sqrt(2)) == pytest.approx(1.0, abs=1e-12)
 
     # check the slope against a finite difference away from Butterworth
     for q in (0.6, 0.8):
         step = 1e-6
-        numeric = (math.log(budget.butterworth_ratio(q * (1 + step)))
-                   - math.log(budget.butterworth_ratio(q * (1 - step)))) / (2 * step)
-        assert budget.q_slope(q) == pytest.approx(numeric, rel=1e-6)
+        numeric = (math.log(biquad.butterworth_ratio(q * (1 + step)))
+                   - math.log(biquad.butterworth_ratio(q * (1 - step)))) / (2 * step)
+        assert biquad.q_slope(q) == pytest.approx(numeric, rel=1e-6)
 
 
 def test_all_resistors_up_ten_percent():
-    base = budget.response(NOMINAL)
-    shifted = budget.response(NOMINAL.scaled(resistors=1.1))
+    base = biquad.response(NOMINAL)
+    shifted = biquad.response(NOMINAL.scaled(resistors=1.1))
     print(f"R +10 %: f0 {percent(shifted.f0, base.f0):+.3f} %, Q {percent(shifted.q, base.q):+.3f} %")
     assert percent(shifted.f0, base.f0) == pytest.approx(-9.091, abs=0.002)
     assert percent(shifted.q, base.q) == pytest.approx(0.0, abs=1e-9)
@@ -82,27 +82,27 @@ def test_all_resistors_up_ten_percent():
 
 
 def test_c2_up_ten_percent():
-    base = budget.response(NOMINAL)
-    shifted = budget.response(NOMINAL.scaled(c2=1.1))
+    base = biquad.response(NOMINAL)
+    shifted = biquad.response(NOMINAL.scaled(c2=1.1))
     print(f"C2 +10 %: f0 {percent(shifted.f0, base.f0):+.3f} %, Q {percent(shifted.q, base.q):+.3f} %")
     assert percent(shifted.f0, base.f0) == pytest.approx(-4.654, abs=0.002)
     assert percent(shifted.q, base.q) == pytest.approx(-4.654, abs=0.002)
 
 
 def test_c1_and_rq_move_q_only_as_theory_says():
-    base = budget.response(NOMINAL)
+    base = biquad.response(NOMINAL)
 
     # C1 +10 %: f0 -4.65 %, Q +4.88 %
-    shifted = budget.response(NOMINAL.scaled(c1=1.1))
+    shifted = biquad.response(NOMINAL.scaled(c1=1.1))
     assert percent(shifted.f0, base.f0) == pytest.approx(-4.654, abs=0.002)
     assert percent(shifted.q, base.q) == pytest.approx(4.881, abs=0.002)
 
     # the closed form agrees with the poles when C1 and C2 differ
-    assert budget.quality_factor(NOMINAL.scaled(c1=1.1)) == pytest.approx(shifted.q, rel=1e-9)
-    assert budget.natural_frequency(NOMINAL.scaled(c1=1.1)) == pytest.approx(shifted.f0, rel=1e-9)
+    assert biquad.quality_factor(NOMINAL.scaled(c1=1.1)) == pytest.approx(shifted.q, rel=1e-9)
+    assert biquad.natural_frequency(NOMINAL.scaled(c1=1.1)) == pytest.approx(shifted.f0, rel=1e-9)
 
     # RQ +10 %: Q +10 %, f0 unchanged
-    shifted = budget.response(NOMINAL.scaled(rq=1.1))
+    shifted = biquad.response(NOMINAL.scaled(rq=1.1))
     assert percent(shifted.f0, base.f0) == pytest.approx(0.0, abs=1e-9)
     assert percent(shifted.q, base.q) == pytest.approx(10.0, abs=1e-6)
 
@@ -123,10 +123,10 @@ def test_transfer_function_matches_nodal_solution():
 
 
 def test_finite_gbw_matches_first_order():
-    base = budget.response(NOMINAL)
+    base = biquad.response(NOMINAL)
     opamp = Opamp(gbw_hz=1e9)
-    exact = budget.response(NOMINAL, opamp)
-    _, first = budget.first_order(NOMINAL, opamp)
+    exact = biquad.response(NOMINAL, opamp)
+    _, first = biquad.first_order(NOMINAL, opamp)
     print(f"GBW 1 GHz: f0 {percent(exact.f0, base.f0):+.4f} % (first order {first.w0 * 100:+.4f} %), "
           f"Q {percent(exact.q, base.q):+.4f} % ({first.q * 100:+.4f} %), "
           f"f3db {percent(exact.f3db, base.f3db):+.4f} % ({first.f3db * 100:+.4f} %)")
@@ -139,20 +139,20 @@ def test_finite_gbw_matches_first_order():
 
     # at Butterworth the corner moves by (Q w0/wt1 + (Q - 1) w0/wt2)
     butterworth = Passives(16e3, 16e3, 16e3, 16e3 / math.sqrt(2), 9.9e-12, 9.9e-12)
-    _, first = budget.first_order(butterworth, opamp)
-    ratio = budget.natural_frequency(butterworth) / 1e9
+    _, first = biquad.first_order(butterworth, opamp)
+    ratio = biquad.natural_frequency(butterworth) / 1e9
     assert first.f3db == pytest.approx((math.sqrt(2) - 1) * ratio, rel=1e-9)
 
 
 def test_each_integrator_gbw_moves_the_corner_its_own_way():
-    base = budget.response(NOMINAL)
+    base = biquad.response(NOMINAL)
     slow = Opamp(gbw_hz=1e9)
 
     # the lossy integrator's lag raises the corner, the plain one's lowers it
-    lossy = budget.response(NOMINAL, slow, budget.IDEAL)
-    plain = budget.response(NOMINAL, budget.IDEAL, slow)
-    _, first_lossy = budget.first_order(NOMINAL, slow, budget.IDEAL)
-    _, first_plain = budget.first_order(NOMINAL, budget.IDEAL, slow)
+    lossy = biquad.response(NOMINAL, slow, biquad.IDEAL)
+    plain = biquad.response(NOMINAL, biquad.IDEAL, slow)
+    _, first_lossy = biquad.first_order(NOMINAL, slow, biquad.IDEAL)
+    _, first_plain = biquad.first_order(NOMINAL, biquad.IDEAL, slow)
     print(f"lossy {percent(lossy.f3db, base.f3db):+.4f} %, plain {percent(plain.f3db, base.f3db):+.4f} %")
     assert lossy.f3db > base.f3db > plain.f3db
     assert percent(lossy.f3db, base.f3db) == pytest.approx(first_lossy.f3db * 100, rel=0.03)
@@ -162,10 +162,10 @@ def test_each_integrator_gbw_moves_the_corner_its_own_way():
 
 
 def test_finite_a0_matches_first_order():
-    base = budget.response(NOMINAL)
+    base = biquad.response(NOMINAL)
     opamp = Opamp(a0=1e3)
-    exact = budget.response(NOMINAL, opamp)
-    first, _ = budget.first_order(NOMINAL, opamp)
+    exact = biquad.response(NOMINAL, opamp)
+    first, _ = biquad.first_order(NOMINAL, opamp)
     print(f"A0 60 dB: f0 {percent(exact.f0, base.f0):+.4f} % (first order {first.w0 * 100:+.4f} %), "
           f"Q {percent(exact.q, base.q):+.4f} % ({first.q * 100:+.4f} %)")
 
@@ -181,8 +181,8 @@ def test_finite_a0_matches_first_order():
 
 
 def test_second_pole_adds_lag():
-    base = budget.response(NOMINAL, Opamp(gbw_hz=100e6))
-    lagging = budget.response(NOMINAL, Opamp(gbw_hz=100e6, pole2_hz=50e6))
+    base = biquad.response(NOMINAL, Opamp(gbw_hz=100e6))
+    lagging = biquad.response(NOMINAL, Opamp(gbw_hz=100e6, pole2_hz=50e6))
     print(f"second pole at 50 MHz: f3db {percent(lagging.f3db, base.f3db):+.3f} %")
     assert lagging.f3db > base.f3db
 
@@ -193,7 +193,7 @@ def test_second_pole_adds_lag():
     assert trim.corner_frequency(frequency, 20 * np.log10(gain)) == pytest.approx(lagging.f3db, rel=1e-5)
 
     # a pole far beyond the band changes nothing
-    far = budget.response(NOMINAL, Opamp(gbw_hz=100e6, pole2_hz=1e15))
+    far = biquad.response(NOMINAL, Opamp(gbw_hz=100e6, pole2_hz=1e15))
     assert far.f3db == pytest.approx(base.f3db, rel=1e-9)
 
 
@@ -201,17 +201,17 @@ def test_dominant_pair_in_either_order():
     pair = [complex(-0.7, 0.7), complex(-0.7, -0.7)]
     far = complex(-30, 0)
     for roots in (pair + [far], [far] + pair, [pair[1], far, pair[0]]):
-        w0, q = budget.dominant_pair(roots)
+        w0, q = biquad.dominant_pair(roots)
         assert w0 == pytest.approx(math.hypot(0.7, 0.7))
         assert q == pytest.approx(math.hypot(0.7, 0.7) / 1.4)
     with pytest.raises(BudgetError, match="right half-plane"):
-        budget.dominant_pair([complex(0.1, 1), complex(0.1, -1)])
+        biquad.dominant_pair([complex(0.1, 1), complex(0.1, -1)])
 
 
 # kit values
 
 def test_kit_values_match_ngspice():
-    kit = budget.Kit()
+    kit = kit_values.Kit()
 
     # printed by ngspice 45 for the same instances under the three corner headers
     cases = [
@@ -234,17 +234,17 @@ def test_kit_values_match_ngspice():
 def test_kit_missing_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(BudgetError, match="PDK_ROOT"):
-        budget.Kit()
+        kit_values.Kit()
     with pytest.raises(BudgetError, match="missing"):
-        budget.Kit(tmp_path)
+        kit_values.Kit(tmp_path)
 
 
 def test_design_read_from_netlists():
-    design = budget.Design.read()
+    design = kit_values.Design.read()
     assert design.bit_units == (1, 2, 4, 8)
     assert design.units(trim.DEFAULT_CODE) == 6
     assert design.source_ohm == 200
-    passives = design.passives(budget.Kit(), temperature=27)
+    passives = design.passives(kit_values.Kit(), temperature=27)
     print(f"typical passives at 27 C: {passives}")
     # the filter's comments: every resistor 14.55 kohm (Rin with the 200 ohm source), RQ 12 % below
     # R x 0.707 for the Q lift of the op-amps
@@ -255,8 +255,8 @@ def test_design_read_from_netlists():
 
 
 def test_corner_budget_shares_add_up():
-    kit, design = budget.Kit(), budget.Design.read()
-    corner = budget.Corner("slow_cold", "ss", -40, "high", "high")
+    kit, design = kit_values.Kit(), kit_values.Design.read()
+    corner = signoff_figures.Corner("slow_cold", "ss", -40, "high", "high")
     result = budget.corner_budget(design, kit, corner, Opamp.from_figures(120, 30))
     print({cause: round(share, 3) for cause, share in result.shares.items()})
     assert sum(result.shares.values()) == pytest.approx(result.error_pct, abs=1e-9)
@@ -271,8 +271,8 @@ def test_corner_budget_shares_add_up():
 
 def fake_budget(name, error):
     frequency = trim.TARGET_HZ * (1 + error / 100)
-    response = budget.Response(frequency, frequency, 0.7, 1.0)
-    corner = budget.Corner(name, "tt", 27)
+    response = biquad.Response(frequency, frequency, 0.7, 1.0)
+    corner = signoff_figures.Corner(name, "tt", 27)
     return budget.Budget(corner, 27, NOMINAL, {cause: response for cause in budget.CAUSES}, {}, ())
 
 
@@ -297,13 +297,13 @@ def test_worst_disagreement_in_either_order():
 # inputs
 
 def test_values_lookup_by_figure():
-    corners, rows = budget.read_config(CONFIG)
+    corners, rows = signoff_figures.read_config(CONFIG)
     assert [corner.name for corner in corners] == ["tt", "slow_cold", "fast_hot"]
     assert "opamp_gain.gain_db" not in rows
-    values = budget.read_values(VALUES)
-    assert budget.figure_value(values, rows, "trim.untrimmed_pct", "tt") == 1.7948
-    assert budget.figure_value(values, rows, "trim.untrimmed_pct", "fast_hot") == 34.398
-    assert budget.figure_value(values, rows, "model.model_gbw_mhz", "slow_cold") == 35.0
+    values = signoff_figures.read_values(VALUES)
+    assert signoff_figures.figure_value(values, rows, "trim.untrimmed_pct", "tt") == 1.7948
+    assert signoff_figures.figure_value(values, rows, "trim.untrimmed_pct", "fast_hot") == 34.398
+    assert signoff_figures.figure_value(values, rows, "model.model_gbw_mhz", "slow_cold") == 35.0
 
 
 def test_main_prints_the_table(capsys):
@@ -407,9 +407,9 @@ def test_missing_or_bad_options_fail(tmp_path):
 
 def test_bad_config_fails(tmp_path):
     with pytest.raises(BudgetError, match="configuration missing"):
-        budget.read_config(tmp_path / "none.toml")
+        signoff_figures.read_config(tmp_path / "none.toml")
     with pytest.raises(BudgetError, match="no corners"):
-        budget.read_config(write(tmp_path / "empty.toml", "name = 'x'\n"))
+        signoff_figures.read_config(write(tmp_path / "empty.toml", "name = 'x'\n"))
 
 
 def test_command_line_exits_non_zero(tmp_path):
@@ -435,12 +435,12 @@ def write_model_logs(folder, corners, values, skip=None, garble=None):
 
 
 def test_model_logs_give_each_corner_its_own_figures(tmp_path):
-    corners, _ = budget.read_config(CONFIG)
+    corners, _ = signoff_figures.read_config(CONFIG)
     values = {corner.name: {"model_a0_db": 100.0 + index, "model_gbw_mhz": 30.0 + index,
                             "model_fp2_mhz": 10.0 + 2 * index}
               for index, corner in enumerate(corners)}
     write_model_logs(tmp_path, corners, values)
-    figures = budget.read_model_logs(tmp_path, corners)
+    figures = signoff_figures.read_model_logs(tmp_path, corners)
     for index, corner in enumerate(corners):
         assert figures["a0_db"][corner.name] == 100.0 + index
         assert figures["gbw_mhz"][corner.name] == 30.0 + index
@@ -448,14 +448,14 @@ def test_model_logs_give_each_corner_its_own_figures(tmp_path):
 
 
 def test_model_logs_missing_or_garbled_fail(tmp_path):
-    corners, _ = budget.read_config(CONFIG)
+    corners, _ = signoff_figures.read_config(CONFIG)
     values = {corner.name: {"model_a0_db": 120.0, "model_gbw_mhz": 32.0, "model_fp2_mhz": 15.0}
               for corner in corners}
     with pytest.raises(BudgetError, match="log missing"):
-        budget.read_model_logs(tmp_path / "absent", corners)
+        signoff_figures.read_model_logs(tmp_path / "absent", corners)
     write_model_logs(tmp_path / "short", corners, values, skip="model_gbw_mhz")
     with pytest.raises(BudgetError, match="no model_gbw_mhz"):
-        budget.read_model_logs(tmp_path / "short", corners)
+        signoff_figures.read_model_logs(tmp_path / "short", corners)
     write_model_logs(tmp_path / "garbled", corners, values, garble="model_fp2_mhz")
     with pytest.raises(BudgetError, match="not a number"):
-        budget.read_model_logs(tmp_path / "garbled", corners)
+        signoff_figures.read_model_logs(tmp_path / "garbled", corners)
