@@ -7,7 +7,7 @@ OPAMP_CONFIG := signoff/estra_opamp.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := layout/estra_opamp.tcl layout/estra_auxp.tcl layout/estra_auxn.tcl
 
-.PHONY: all test signoff check demo lock clean model layout layout-png im3 trim-sweep crossings budget
+.PHONY: all test signoff check demo lock clean model layout layout-png extracted im3 trim-sweep crossings budget
 
 all: test
 
@@ -33,6 +33,13 @@ build/layout/estra_opamp.gds: $(LAYOUT_SCRIPTS)
 	@if grep -qiE '^error|invalid command|can.t read|no such' build/layout/magic.log; then grep -iE '^error|invalid command|can.t read|no such' build/layout/magic.log; exit 1; fi
 	test -s $@
 
+# extracted op-amp for the model targets, matched against its schematic by signoff
+extracted: build/extracted/estra_opamp.spice
+
+build/extracted/estra_opamp.spice: build/layout/estra_opamp.gds $(OPAMP_CONFIG)
+	signoff extract $(OPAMP_CONFIG) estra_opamp
+	test -s $@
+
 # layout picture for the datasheet
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/estra_opamp.gds doc/estra_opamp_layout.png
@@ -52,12 +59,12 @@ demo: model layout
 	signoff sim $(CONFIG) trim --corner tt
 	signoff sim $(CONFIG) hd3 --corner tt
 
-# two-tone IM3 of the model filter at typical
-im3: model
+# two-tone IM3 of the model filter and the transistor filter at typical
+im3: model extracted
 	$(PYTHON) benches/model.py im3
 
 # every trim code on the model filter at three corners
-trim-sweep: model
+trim-sweep: model extracted
 	$(PYTHON) benches/model.py trim-sweep
 
 # compare the limits copies with the lock

@@ -257,46 +257,67 @@ def second_tone(frequency):
             f"itone2n 0 inn dc 0 sin(0 {-amplitude:.6g} {frequency:g})"]
 
 
+def two_tone_run(session, deck, name, low, high):
+    """The two tones through one filter deck, as the output at each product and tone."""
+    source(session, deck)
+    session.run([
+        f"alterparam vamp={IM3_TONE_PEAK}",
+        f"alterparam ftone={low:g}",
+        "reset",
+        "option reltol=1e-5",
+        IM3_TRAN,
+        "let vod = v(outp)-v(outn)",
+        *ngspice.wrdata_lines(f"{name}.txt", ["vod"]),
+    ], outputs=fresh(session, f"{name}.txt"))
+    table = ngspice.read_table(session.folder / f"{name}.txt", ["time", "vod"])
+    lines = spectrum.harmonics(table["time"], table["vod"], IM3_BASE_HZ, IM3_PERIODS, IM3_ORDERS)
+    return products(*(abs(lines[order]) for order in IM3_ORDERS))
+
+
+def products(below, tone_low, tone_high, above):
+    tone = (tone_low + tone_high) / 2
+    result = {"tone_low_v": tone_low, "tone_high_v": tone_high,
+              "im3_low_dbc": 20 * math.log10(max(below, 1e-300) / tone),
+              "im3_high_dbc": 20 * math.log10(max(above, 1e-300) / tone)}
+    result["im3_dbc"] = max(result["im3_low_dbc"], result["im3_high_dbc"])
+    return result
+
+
 def im3():
     started = time.monotonic()
     setup = corner_setup("im3", "tt")
     load_model(setup)
     low, high = (IM3_ORDERS[1] * IM3_BASE_HZ, IM3_ORDERS[2] * IM3_BASE_HZ)
+    tones = second_tone(high)
     with ngspice.Session(block_deck(setup), setup.folder) as session:
         parameters, extras = block_parameters(setup, session)
 
         log(f"im3: tones {low / 1e3:g} and {high / 1e3:g} kHz, {IM3_TONE_PEAK:g} V differential peak each")
-        source(session, model_filter_deck(setup, parameters, "im3.sp", second_tone(high)))
-        session.run([
-            f"alterparam vamp={IM3_TONE_PEAK}",
-            f"alterparam ftone={low:g}",
-            "reset",
-            "option reltol=1e-5",
-            IM3_TRAN,
-            "let vod = v(outp)-v(outn)",
-            *ngspice.wrdata_lines("im3.txt", ["vod"]),
-        ], outputs=fresh(session, "im3.txt"))
+        deck = model_filter_deck(setup, parameters, "im3.sp", tones)
+        results = {"model": two_tone_run(session, deck, "im3_model", low, high)}
+        log(f"im3: model done after {time.monotonic() - started:.0f} s")
 
-    table = ngspice.read_table(setup.folder / "im3.txt", ["time", "vod"])
-    lines = spectrum.harmonics(table["time"], table["vod"], IM3_BASE_HZ, IM3_PERIODS, IM3_ORDERS)
-    below, tone_low, tone_high, above = (abs(lines[order]) for order in IM3_ORDERS)
-    tone = (tone_low + tone_high) / 2
-    result = {
-        "tone_v": tone,
-        "im3_low_dbc": 20 * math.log10(max(below, 1e-300) / tone),
-        "im3_high_dbc": 20 * math.log10(max(above, 1e-300) / tone),
-    }
-    result["im3_dbc"] = max(result["im3_low_dbc"], result["im3_high_dbc"])
-    log(f"im3: tones {tone_low:.4f} and {tone_high:.4f} V out, "
-        f"products at {IM3_ORDERS[0] * IM3_BASE_HZ / 1e3:g} and {IM3_ORDERS[3] * IM3_BASE_HZ / 1e3:g} kHz")
+        deck = setup.deck("im3_transistor.sp", "* ESTRA filter, two tones",
+                          extra=ngspice.temperature_probe() + tones)
+        results["transistors"] = two_tone_run(session, deck, "im3_transistor", low, high)
+        log(f"im3: transistors done after {time.monotonic() - started:.0f} s")
+
+    edges = (IM3_ORDERS[0] * IM3_BASE_HZ / 1e3, IM3_ORDERS[3] * IM3_BASE_HZ / 1e3)
+    print(f"two tones at {low / 1e3:g} and {high / 1e3:g} kHz, tt, op-amps extracted")
+    print(f"{'filter':<12} {'tone low V':>10} {'tone high V':>11} "
+          f"{f'IM3 {edges[0]:g} kHz':>14} {f'IM3 {edges[1]:g} kHz':>15}")
+    for name, result in results.items():
+        print(f"{name:<12} {result['tone_low_v']:>10.4f} {result['tone_high_v']:>11.4f} "
+              f"{result['im3_low_dbc']:>10.1f} dBc {result['im3_high_dbc']:>11.1f} dBc")
 
     summary = Path("build") / "model" / "im3.txt"
     rows = [f"{key} = {value:.5g}" for key, value in parameters.items()]
-    rows += [f"{key} = {value:.5g}" for key, value in result.items()]
+    rows += [f"{name}_{key} = {value:.5g}" for name, result in results.items() for key, value in result.items()]
     summary.write_text("\n".join(rows) + "\n")
     print_parameters(parameters, extras)
-    for key, value in result.items():
-        bench.figure(key, value)
+    for name, result in results.items():
+        for key, value in result.items():
+            bench.figure(f"{name}_{key}", value)
     log(f"im3: written to {summary} in {time.monotonic() - started:.0f} s")
 
 

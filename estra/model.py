@@ -186,14 +186,23 @@ def corner_header(root, name, pdk_root=None):
     return "\n".join(lines) + "\n", corner
 
 
-def cell_netlist(root, cells):
-    """The schematics of the named cells from the sign-off configuration, in one netlist."""
+def cell_netlist(root, cells, extracted="build/extracted"):
+    """The named cells from the sign-off configuration in one netlist, drawn cells as extracted."""
     config = tomllib.loads((Path(root) / "signoff" / "estra.toml").read_text())
-    schematics = {cell["name"]: cell["schematic"] for cell in config.get("cell", [])}
+    entries = {cell["name"]: cell for cell in config.get("cell", [])}
     text = []
     for cell in cells:
-        if cell not in schematics:
+        if cell not in entries:
             raise ModelError(f"no cell {cell} in the sign-off configuration")
-        files = schematics[cell] if isinstance(schematics[cell], list) else [schematics[cell]]
+
+        # a drawn cell is simulated as extracted, never from its schematic
+        if "layout" in entries[cell]:
+            path = Path(root) / extracted / f"{cell}.spice"
+            if not path.is_file():
+                raise ModelError(f"{path} missing, run make extracted first")
+            text.append(path.read_text())
+            continue
+        files = entries[cell]["schematic"]
+        files = files if isinstance(files, list) else [files]
         text += [(Path(root) / file).read_text() for file in files]
     return "\n".join(text)
