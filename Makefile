@@ -7,7 +7,7 @@ OPAMP_CONFIG := signoff/estra_opamp.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := layout/estra_opamp.tcl layout/estra_auxp.tcl layout/estra_auxn.tcl
 
-.PHONY: all test signoff check demo lock clean model layout layout-png extracted im3 trim-sweep crossings budget
+.PHONY: all test signoff check demo lock clean model layout layout-png extracted im3 trim-sweep plots datasheet-table crossings budget
 
 all: test
 
@@ -66,6 +66,29 @@ im3: model extracted
 # every trim code on the model filter at three corners
 trim-sweep: model extracted
 	$(PYTHON) benches/model.py trim-sweep
+
+# datasheet curves, each from its own run folder under build/plots
+# Every curve that its runs allow is drawn before the target fails on a missing one, and
+# the cascade curve fails until the cascade_ac bench is in the configuration.
+PLOTS := build/plots
+
+plots: model layout extracted layout-png trim-sweep
+	signoff sim $(CONFIG) trim --corner tt,slow_cold,fast_hot -j 2 --out $(PLOTS)/trim
+	signoff sim $(CONFIG) hd3 --corner tt -j 1 --out $(PLOTS)/hd3
+	signoff sim $(CONFIG) noise --corner tt -j 1 --out $(PLOTS)/noise
+	signoff sim $(CONFIG) stability --corner tt -j 1 --out $(PLOTS)/stability
+	@status=0; \
+	if grep -q '^name = "cascade_ac"' $(CONFIG); then \
+	  signoff sim $(CONFIG) cascade_ac --corner tt -j 1 --out $(PLOTS)/cascade_ac || status=1; \
+	else \
+	  echo "plots: $(CONFIG) has no bench cascade_ac, so the cascade curve cannot be drawn"; status=1; \
+	fi; \
+	$(PYTHON) -m estra.plots --runs $(PLOTS) --trim-sweep build/model/trim_sweep.csv --out doc || status=1; \
+	exit $$status
+
+# performance table of doc/datasheet.md from the last whole sign-off run
+datasheet-table:
+	$(PYTHON) -m estra.datasheet --config $(CONFIG) --values build/signoff/estra/spec/values.csv --into doc/datasheet.md
 
 # compare the limits copies with the lock
 lock:

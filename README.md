@@ -71,7 +71,7 @@ The bias block, the trim banks and the filter's resistors are simulated from the
 
 ## Getting started
 
-You need ngspice 45, OpenVAF, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), the SKY130 kit under $PDK_ROOT, Python 3.11 with numpy and pytest, and the sign-off command `signoff`, which the project needs as a tool and does not contain. Only a run whose last line is SIGNOFF PASS is signed off.
+You need ngspice 45, OpenVAF, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), the SKY130 kit under $PDK_ROOT, Python 3.11 with numpy, pytest and matplotlib (from PyPI: `python3 -m pip install numpy pytest matplotlib`, which .ci/run does too; matplotlib is needed by `make plots` and its tests), and the sign-off command `signoff`, which the project needs as a tool and does not contain. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Run the filter's response, trim and HD3 at the typical corner:
 
@@ -86,8 +86,11 @@ Run the tests and the whole sign-off, which is the project's test command:
 | target | what it runs |
 |---|---|
 | `make model` | compiles the op-amp's Verilog-A model with OpenVAF into build/model |
-| `make im3` | two-tone IM3 of the model filter at tt |
+| `make extracted` | extracts the drawn op-amp into build/extracted/estra_opamp.spice, which the model targets simulate |
+| `make im3` | two-tone IM3 of the model filter and of the transistor filter at tt |
 | `make trim-sweep` | every trim code on the model filter at the three corners |
+| `make plots` | the datasheet's curves as PNGs in doc/, from runs under build/plots |
+| `make datasheet-table` | rewrites the datasheet's performance table from the last whole sign-off run |
 | `make budget` | the error budget beside the last whole sign-off run |
 | `make crossings` | every bench at the crossings of the supply, temperature and process ranges (doc/crossings.md) |
 | `make layout` | draws the op-amp in batch Magic and writes build/layout/estra_opamp.gds |
