@@ -72,8 +72,12 @@ trim-sweep: model extracted
 # the cascade curve fails until the cascade_ac bench is in the configuration.
 PLOTS := build/plots
 
+# The trim run exits non-zero at slow_cold and fast_hot on the default-code row, which sign-off
+# judges at tt alone, so the bench's finish at each corner is read from its figures instead.
 plots: model layout extracted layout-png trim-sweep
-	signoff sim $(CONFIG) trim --corner tt,slow_cold,fast_hot -j 2 --out $(PLOTS)/trim
+	signoff sim $(CONFIG) trim --corner tt,slow_cold,fast_hot -j 2 --out $(PLOTS)/trim || true
+	@test "$$(grep -c '^f3db_trimmed,' $(PLOTS)/trim/spec/values.csv 2>/dev/null)" = 3 || \
+	  { echo "plots: the trim bench did not finish at tt, slow_cold and fast_hot, see $(PLOTS)/trim"; exit 1; }
 	signoff sim $(CONFIG) hd3 --corner tt -j 1 --out $(PLOTS)/hd3
 	signoff sim $(CONFIG) noise --corner tt -j 1 --out $(PLOTS)/noise
 	signoff sim $(CONFIG) stability --corner tt -j 1 --out $(PLOTS)/stability
