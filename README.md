@@ -100,4 +100,4 @@ CI runs `.ci/run`, which installs the Python packages, checks that every tool is
 
 ## Open items
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, with its reason, and CI prints it. Every part of the specification is built. One row stands there for the sign-off tool: its values.csv marks every filter row "schematic", because the bias block and the trim banks stay schematics beside the extracted op-amp. The model's trim sweep and two-tone IM3 in doc/datasheet.md still come from the earlier run on the schematic op-amp.
+signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, with its reason, and CI prints it. Every part of the specification is built. One row stands there for the sign-off tool: its values.csv marks every filter row "schematic", because the bias block and the trim banks stay schematics beside the extracted op-amp. The model's trim sweep and two-tone IM3 in doc/datasheet.md come from `make trim-sweep` and `make im3` on the extracted op-amp. `make plots` fails on the cascade curve until the cascade_ac bench is in signoff/estra.toml.

@@ -63,3 +63,12 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 
 - The start-up fault grounds the pull-down gates. With it, the startup_dead bench leaves the outputs at 6 mV at slow_cold and the settle measurement fails.
 - The Miller-capacitor fault draws both capacitors 19 um square. In a scratch run of the model bench at tt it moved the model's gain-bandwidth from 32.4 to 317.7 MHz, and the stability bench read pm_differential of 18.9 deg at tt and 12.4 deg at fast_hot.
+
+## Datasheet and model targets
+
+- 2026-12-25, the model targets now build their cells as signoff does for the benches: a cell with a layout key in signoff/estra.toml (the op-amp) is read from build/extracted/estra_opamp.spice, which `make extracted` writes with `signoff extract signoff/estra_opamp.toml estra_opamp` (6 s), and a missing extraction stops the target. The file was identical, below its title line, to the op-amp netlist that `signoff sim` wrote for the trim bench.
+- 2026-12-25, `make im3` on commit 8596afd, tt, two tones at 90 and 110 kHz of 0.3 V differential peak each: the model filter reads -106.0 dBc at 70 kHz and -105.1 dBc at 130 kHz, the transistor filter with extracted op-amps -111.2 and -109.5 dBc. The run took 604 s on one core, 512 s of it in the transistor filter's 300 us transient at reltol 1e-5. The model reads 4 to 5 dB high because its cubic term is fitted to one point (the block's HD3 at 100 kHz and 1.2 Vpp), so it is a bound from above rather than a prediction of IM3.
+- 2026-12-25, `make trim-sweep` on commit 8596afd took 323 s on one core (100 to 118 s a corner). At each corner's own temperature the model filter's code 6 gives 0.9788 MHz (tt), 0.7843 MHz (slow_cold) and 1.2674 MHz (fast_hot). At -40 C code 0, which the 27 C trim procedure picks at slow_cold, reads 3.9 % high (1.0394 MHz) and code 1 reads 1.4 % low. The procedure trims at 27 C (1.39 % at code 0 on the transistors) and holds the code, which the drift row covers (4.08 % at slow_cold).
+- 2026-12-25, first `make plots` stopped after the trim run: `signoff sim` exits non-zero when the default-code row (judged at tt alone in sign-off) reads -23.5 % and +30.8 % at the other corners. Fix: the target ignores that exit and checks instead that the run's values.csv holds the bench's trimmed figure at all three corners, so a bench that fails at any corner still stops the target.
+- 2026-12-25, plot runs at tt on the extracted op-amp (`signoff sim signoff/estra.toml BENCH --corner tt -j 1 --out build/plots/BENCH`, on commit 8596afd): hd3 230 s, noise 31 s, stability 622 s, and trim 58 s for all three corners with -j 2. No bench was added to signoff/estra.toml for the plots.
+- 2026-12-25, `make plots` on commit 3b0a93c took 1195 s (its trim sweep 289 s, then the trim, hd3, noise and stability runs) and failed, as it must, on the cascade curve, because signoff/estra.toml has no cascade_ac bench on this branch. Every other curve was drawn, each PNG 800 x 500 px and 27 to 71 kB.
