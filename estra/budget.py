@@ -327,12 +327,23 @@ class Kit:
 def _instances(path):
     if not path.is_file():
         raise BudgetError(f"{path}: netlist missing")
+    text = path.read_text()
+
+    # subcircuit parameters stand in for their defaults
+    defaults = {}
+    for match in re.finditer(r"\bparams:(.*)$", text, re.MULTILINE | re.IGNORECASE):
+        defaults.update(field.split("=", 1) for field in match.group(1).split() if "=" in field)
+
     found = {}
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         fields = line.split()
         if not fields or not fields[0].lower().startswith(("x", "r")):
             continue
         parameters = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+        for key, value in parameters.items():
+            name = value.strip("{}")
+            if value.startswith("{") and name in defaults:
+                parameters[key] = defaults[name]
         found[fields[0].lower()] = ([field for field in fields[1:] if "=" not in field], parameters)
     return found
 
