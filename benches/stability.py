@@ -69,7 +69,9 @@ def read_table(text):
 
 
 def loop_label(entry, instance):
-    return f"{entry.name}_{instance.split('.')[-1].removeprefix('x')}"
+    # below the top instance, so xlpf.xota1 gives ota1 and xlpf4.xa.xota1 gives a_ota1
+    parts = [part.removeprefix("x") for part in instance.split(".")[1:]]
+    return f"{entry.name}_{'_'.join(parts)}"
 
 
 def build(netlist, entry, instance, top="estra_lpf"):
@@ -102,20 +104,34 @@ def build(netlist, entry, instance, top="estra_lpf"):
 def main():
     parser = argparse.ArgumentParser(description="loop gain and margins of every op-amp loop")
     parser.add_argument("--loops", help="file holding a loop table in place of the built-in one")
+    parser.add_argument("--top", default="estra_lpf",
+                        help="top subcircuit, read from design/TOP.spice beside the biquad")
+    parser.add_argument("--instances", default=",".join(INSTANCES),
+                        help="comma-separated op-amp instance paths, from the fixture's instance")
+    parser.add_argument("--fixture", help="bench fixture in place of benches/fixture.spice")
+    parser.add_argument("--params", help="comma-separated name=value pairs for the fixture's .param line")
+    parser.add_argument("--options", help="comma-separated ngspice options for the deck's .option line")
     args = parser.parse_args()
+    instances = [name for name in args.instances.split(",") if name]
 
     setup = bench.Setup()
     log(f"stability: corner {setup.corner}, run folder {setup.folder}")
     entries = read_table(Path(args.loops).read_text() if args.loops else LOOPS)
 
     # break every loop at once, since an idle probe is transparent
-    source = setup.netlist.read_text() + "\n" + setup.top.read_text()
+    designs = [setup.top]
+    if args.top != "estra_lpf":
+        designs.append(setup.root / "design" / f"{args.top}.spice")
+    for path in designs:
+        if not path.is_file():
+            raise bench.BenchError(f"{path} missing")
+    source = "\n".join([setup.netlist.read_text()] + [path.read_text() for path in designs])
     netlist = loopgain.Netlist(source, "cells and top level", setup.root)
     loops, failed = [], {}
-    for instance in INSTANCES:
+    for instance in instances:
         for entry in entries:
             try:
-                loop = build(netlist, entry, instance)
+                loop = build(netlist, entry, instance, args.top)
             except (LoopError, NetlistError) as error:
                 log(f"stability: {error}")
                 failed[loop_label(entry, instance)] = entry.group
@@ -130,8 +146,15 @@ def main():
         control += loopgain.control_lines(loop, SWEEP, f"loop_{loop.name}")
     netlist_path = setup.folder / "stability_netlist.spice"
     netlist_path.write_text(netlist.text())
+    options = {}
+    if args.fixture:
+        options["fixture"] = setup.root / args.fixture
+    if args.params:
+        options["params"] = ".param " + " ".join(args.params.split(","))
+    if args.options:
+        options["extra"] = [".option " + " ".join(args.options.split(","))]
     deck = setup.deck("stability.sp", "* ESTRA loop stability", [f".include {netlist_path}"],
-                      control=control)
+                      control=control, **options)
     outputs = [f"loop_{loop.name}_{run}.txt" for loop in loops for run in "vi"]
     log(f"stability: {len(loops)} loops, {2 * len(loops)} AC runs in one ngspice process")
     ngspice.run_batch(deck, setup.folder, outputs)
