@@ -74,3 +74,12 @@ crossings: model layout
 # error budget beside the last whole sign-off run, op-amp figures from values.csv or BUDGET_OPTIONS
 budget:
 	$(PYTHON) -m estra.budget --values build/signoff/estra/spec/values.csv --model-logs build/signoff/estra/spec/model $(BUDGET_OPTIONS)
+
+# cascade benches that CI runs at tt only, at the two extremes, outside CI
+.PHONY: cascade-corners
+CASCADE_CORNER_BENCHES := cascade_startup cascade_stability
+
+cascade-corners: model layout
+	@status=0; for corner in slow_cold fast_hot; do for bench in $(CASCADE_CORNER_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $$corner -j 1 --out build/cascade-corners/$$bench-$$corner || status=1; \
+	done; done; exit $$status

@@ -12,10 +12,10 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-4
 
-* three periods, the last two analysed
-* The operating point comes first and the slowest section settles in under 1 us, so one period
-* of lead-in is enough.
-tran 5n 30u 0 20n
+* ten periods, the last five analysed
+* The third harmonic still falls by about 30 % every 10 us after the tone starts, so the window
+* starts at 50 us as in the biquad's bench. A 50 ns step reads the same HD3 as 20 ns within 0.01 dB.
+tran 10n 100u 0 50n
 let vout = v(outp)-v(outn)
 let vin = v(srcp)-v(srcn)
 wrdata cascade_hd3.dat vout vin
