@@ -1,5 +1,6 @@
 * ESTRA biquad low-pass filter
 
+* lq and lin default to the biquad's RQ and Rin lengths, and a cascade section sets its own.
 .subckt estra_lpf inp inn outp outn trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 ibias vcm vdd vss
 + params: lq=78.33 lin=124.70
 

@@ -49,6 +49,62 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 - 2026-12-25, layout, Magic's MIM rules: capm.11 wants 1.34 um from a MIM capacitor to any other metal3, and a metal3 strap that joins two MIM plates is flagged, so each unit has its own strap and units sit 8.1 um or more apart. Magic extracts a poly resistor's length as drawn, so the schematic's lengths are the drawn body lengths.
 - 2026-12-25, layout, Magic drops the rpm implant of a poly resistor cell that was already written in the same session, which the aux scripts do before the top cell. Fix: the top script extracts the hierarchy once before it writes the GDS, which clears that state.
 
+## Fourth-order cascade
+
+design/estra_lpf4.spice places two biquad sections in series, section A (Q 0.541) on the input and section B (Q 1.307) behind it, so that B's peaking never lands on a node that A has already brought to full scale. One code drives all eight banks. Each section takes its own RQ length through the biquad's parameter lq, and section B takes Rin at the full R (lin = 126.46 um), because A's op-amp drives it without a source resistance. The cascade's benches use benches/cascade_fixture.spice, which repeats the biquad fixture's source, load, bias and reference with one code (trim) and two 10 uA bias sources.
+
+Each section's RQ was centred on the geometric mean of its trimmed Q at slow_cold and fast_hot. The Q lift of the extracted op-amps is about 14 % of Q in section A and 15 % in section B at tt, so RQ sits near 0.88 times its ideal value in both sections (l = 59.31 um for A, 143.31 um for B).
+
+### Results
+
+The figures below come from `signoff sim signoff/estra.toml BENCH --corner CORNER -j 1` on the design of commit 95a9fc6, with cascade_hd3 as changed in commit 72397e8, one bench and one corner a run, with the extracted op-amp in all four op-amp places and the bias blocks and banks as schematics. The -3 dB frequency, passband, stopband, Q and node figures are read at 27 C after the trim procedure, the drift with the 27 C code held at -40 C and 85 C, and the noise at the corner's own temperature after trim. HD3, start-up and stability run at the default code.
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| trim code (cascade_ac) | | 6 | 0 | 14 |
+| untrimmed -3 dB frequency, printed | | -1.97 % | -23.85 % | +31.43 % |
+| cascade_f3db_trimmed | 3 % max | 1.97 % | 1.81 % | 1.76 % |
+| cascade_f3db_temperature | 10 % max | 4.71 % | 4.20 % | 4.46 % |
+| cascade_passband | 0.3 dB max | 0 dB | 0 dB | 0 dB |
+| cascade_stopband_2mhz | 22 dB min | 23.21 dB | 22.48 dB | 22.78 dB |
+| cascade_stopband_4mhz | 45 dB min | 46.95 dB | 46.52 dB | 46.27 dB |
+| cascade_q_a (Q of section A) | 3 % max | 0.39 % (0.5391) | 1.38 % (0.5487) | 1.42 % (0.5335) |
+| cascade_q_b (Q of section B) | 3 % max | 0.45 % (1.3006) | 1.71 % (1.3289) | 1.67 % (1.2847) |
+| cascade_node_gain | 1.0 max | 0.99994 | 0.99994 | 0.99994 |
+| cascade_hd3 | -66 dBc max | -95.70 dBc | -91.55 dBc | -74.77 dBc |
+| cascade_output_noise | 150 uVrms max | 104.74 uVrms | 97.16 uVrms | 110.20 uVrms |
+| dynamic range, printed | | 72.15 dB | 72.80 dB | 71.71 dB |
+| cascade_supply_power (tt only) | 10 mW max | 6.93 mW | 6.02 mW | 7.80 mW |
+| cascade_startup_time (tt in CI) | 20 us max | 0.03 us | 0.05 us | 0.05 us |
+| cascade_pm_differential (tt in CI) | 55 deg min | 91.33 deg | 107.17 deg | 77.37 deg |
+
+Every row is met at the three corners. The lowest margin is section B's second op-amp, which drives the 4 pF loads, at every corner. At 2 MHz the stopband has 0.48 dB to spare at slow_cold, where the trimmed corner lands 1.8 % high. The 2 MHz and 4 MHz figures lie about 1.3 and 1.5 dB under the ideal response of two sections with the fitted Q and natural frequencies, so a code that lands near +2.7 % would leave about 0.2 dB at 2 MHz.
+
+The node row reads the largest amplitude from 10 kHz to 2 MHz on the six op-amp outputs inside the cascade, against the amplitude that the cascade's outputs carry at 10 kHz, which is the full scale of the ADC behind it. Section A's second op-amp sets it at 10 kHz, where it carries the output's own level. The cascade's own outputs are left to the passband row, because any passband peaking puts them above their level at 10 kHz, and, read against the input instead, they stand at the DC gain, which the fixed 200 ohm source moves by about 0.1 % over the resistor corners (1.0016 at slow_cold). The bench prints that figure for all eight outputs as node_gain, and it is not judged. The band-pass nodes stay well below it: section B's first op-amp peaks at 0.68 of full scale near 0.91 MHz at slow_cold (0.66 at fast_hot) and section A's at 0.50 near 1.07 MHz, below the plan's 0.76 and 0.54, because the band-pass gain at w0 is RQ / Rin and the lift lets RQ sit 12 % under Q x R.
+
+### Bench times and CI
+
+Each bench was timed once at slow_cold with `signoff sim ... --corner slow_cold -j 1`, two or three of them at once on the shared machine. Each bench's minutes is about twice that time.
+
+| bench | slow_cold | tt | fast_hot | minutes | corners in CI |
+|---|---|---|---|---|---|
+| cascade_ac | 68 s | 89 s | 87 s | 3 | all three |
+| cascade_noise | 68 s | 92 s | 76 s | 3 | all three |
+| cascade_hd3 | 140 s | 132 s | 161 s | 5 | all three |
+| cascade_startup | 140 s | 127 s | 149 s | 5 | tt |
+| cascade_stability | 804 s | 208 s | 232 s | 30 | tt |
+
+All five benches take 20 CPU-minutes at slow_cold alone, against a budget of about 7 a corner for the cascade. cascade_startup_time and cascade_pm_differential therefore run at tt in CI, and `make cascade-corners` runs their two benches at slow_cold and fast_hot. The slow_cold and fast_hot figures of those two rows in the table above are that target's runs (the same `signoff sim` commands, run one at a time by hand). With this split, CI spends about 4.6 CPU-minutes at slow_cold, 5.4 at fast_hot and 10.8 at tt on the cascade, about 21 in all (7 a corner), plus about 4 for the planted fault, which reruns cascade_ac at each corner.
+
+At slow_cold the stability deck finds no operating point by gmin or source stepping and ngspice falls back to a transient one, about 90 s before each of the eight sweeps. The same circuit without the probes converges by gmin stepping, and so does the circuit with probes on section A's op-amps alone, but not with probes on section B's. A nodeset of every node from a converged run did not help. At tt a 1 Tohm shunt on every node (the bench's --options rshunt=1e12) lets gmin stepping converge, and it moved no margin by more than 0.02 deg against a run without it. fast_hot converges with it as well.
+
+The third harmonic of the tone settles slowly. At fast_hot the last two periods read -67.5 dBc after 30 us, -72.3 dBc after 60 us and -76.2 dBc after 100 us, falling about 30 % every 10 us, so the bench analyses the last five periods of 100 us, as the biquad's does. A 50 ns step reads the same as 20 ns within 0.01 dB, and a 5 ns step the same as 20 ns.
+
+### Attempts
+
+- 2026-12-25, cascade_q_a, cascade_q_b and cascade_stopband_2mhz, first cut (cascade_ac at tt, working tree on commit 1605fed): RQ set from the biquad's lift read as a fixed shift of 1/Q (l = 61.28 um for A, 132.91 um for B) gave Q 0.5587 for A (+3.23 %), 1.2088 for B (-7.48 %) and 21.90 dB at 2 MHz. Cause: the lift is a nearly fixed fraction of Q (about 14 % in A, 15 % in B), not a fixed shift of 1/Q, and B's low Q flattened the knee. Next: each RQ scaled by its section's Q error, then centred between slow_cold and fast_hot.
+- 2026-12-25, cascade_pm_differential at slow_cold (cascade_stability at commit 95a9fc6, minutes = 10): the bench ran past its 10 minutes and gave no figure, because each sweep falls back to a transient operating point. Next: the row runs at tt in CI and at slow_cold from make cascade-corners, with minutes = 30.
+
 ## Measurement code
 
 - 2026-12-24, the one-process ngspice session hung at random because select() cannot see text that Python had already buffered. Fix: the session reads the raw pipe.
@@ -63,3 +119,4 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 
 - The start-up fault grounds the pull-down gates. With it, the startup_dead bench leaves the outputs at 6 mV at slow_cold and the settle measurement fails.
 - The Miller-capacitor fault draws both capacitors 19 um square. In a scratch run of the model bench at tt it moved the model's gain-bandwidth from 32.4 to 317.7 MHz, and the stability bench read pm_differential of 18.9 deg at tt and 12.4 deg at fast_hot.
+- The cascade fault wires section B to the input and section A behind it. On a scratch clone with the patch applied, `signoff sim signoff/estra.toml cascade_ac --corner tt -j 1` read cascade_node_gain 1.3594 at 0.87 MHz (1.3477 at fast_hot), with the trimmed -3 dB frequency, drift, passband and stopband rows met, the stopband within 0.005 dB and the -3 dB frequency within 0.05 % of the product's. The section Q rows miss as well, since each section is then fitted from the other's output. The product reads 0.99994 at all three corners.
