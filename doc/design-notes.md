@@ -53,7 +53,7 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 
 design/estra_lpf4.spice places two biquad sections in series, section A (Q 0.541) on the input and section B (Q 1.307) behind it, so that B's peaking never lands on a node that A has already brought to full scale. One code drives all eight banks. Each section takes its own RQ length through the biquad's parameter lq, and section B takes Rin at the full R (lin = 126.46 um), because A's op-amp drives it without a source resistance. The cascade's benches use benches/cascade_fixture.spice, which repeats the biquad fixture's source, load, bias and reference with one code (trim) and two 10 uA bias sources.
 
-Each section's RQ was centred on the geometric mean of its trimmed Q at slow_cold and fast_hot. The Q lift of the extracted op-amps is about 14 % of Q in section A and 15 % in section B at tt, so RQ sits near 0.88 times its ideal value in both sections (l = 59.31 um for A, 143.31 um for B).
+Each section's RQ was centred on the geometric mean of its trimmed Q at slow_cold and fast_hot. The Q lift of the extracted op-amps is about 14 % of Q in section A and 15 % in section B at tt, so RQ sits at 0.87 to 0.88 times Q x R in both sections (l = 59.31 um for A, 143.31 um for B).
 
 ### Results
 
@@ -78,7 +78,7 @@ The figures below come from `signoff sim signoff/estra.toml BENCH --corner CORNE
 | cascade_startup_time (tt in CI) | 20 us max | 0.03 us | 0.05 us | 0.05 us |
 | cascade_pm_differential (tt in CI) | 55 deg min | 91.33 deg | 107.17 deg | 77.37 deg |
 
-Every row is met at the three corners. The lowest margin is section B's second op-amp, which drives the 4 pF loads, at every corner. At 2 MHz the stopband has 0.48 dB to spare at slow_cold, where the trimmed corner lands 1.8 % high. The 2 MHz and 4 MHz figures lie about 1.3 and 1.5 dB under the ideal response of two sections with the fitted Q and natural frequencies, so a code that lands near +2.7 % would leave about 0.2 dB at 2 MHz.
+Every row is met at the three corners. The lowest phase margin is that of section B's second op-amp, which drives the 4 pF loads, at every corner. At 2 MHz the stopband has 0.48 dB to spare at slow_cold, where the trimmed corner lands 1.8 % high. The 2 MHz and 4 MHz figures lie about 1.3 and 1.5 dB under the ideal response of two second-order sections with the fitted Q and natural frequencies (0.978 and 1.028 MHz at slow_cold), so a code that lands near +2.7 % would leave about 0.2 dB at 2 MHz.
 
 The node row reads the largest amplitude from 10 kHz to 2 MHz on the six op-amp outputs inside the cascade, against the amplitude that the cascade's outputs carry at 10 kHz, which is the full scale of the ADC behind it. Section A's second op-amp sets it at 10 kHz, where it carries the output's own level. The cascade's own outputs are left to the passband row, because any passband peaking puts them above their level at 10 kHz, and, read against the input instead, they stand at the DC gain, which the fixed 200 ohm source moves by about 0.1 % over the resistor corners (1.0016 at slow_cold). The bench prints that figure for all eight outputs as node_gain, and it is not judged. The band-pass nodes stay well below it: section B's first op-amp peaks at 0.68 of full scale near 0.91 MHz at slow_cold (0.66 at fast_hot) and section A's at 0.50 near 1.07 MHz, below the plan's 0.76 and 0.54, because the band-pass gain at w0 is RQ / Rin and the lift lets RQ sit 12 % under Q x R.
 
@@ -102,7 +102,7 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 
 ### Attempts
 
-- 2026-12-25, cascade_q_a, cascade_q_b and cascade_stopband_2mhz, first cut (cascade_ac at tt, working tree on commit 1605fed): RQ set from the biquad's lift read as a fixed shift of 1/Q (l = 61.28 um for A, 132.91 um for B) gave Q 0.5587 for A (+3.23 %), 1.2088 for B (-7.48 %) and 21.90 dB at 2 MHz. Cause: the lift is a nearly fixed fraction of Q (about 14 % in A, 15 % in B), not a fixed shift of 1/Q, and B's low Q flattened the knee. Next: each RQ scaled by its section's Q error, then centred between slow_cold and fast_hot.
+- 2026-12-25, cascade_q_a, cascade_q_b and cascade_stopband_2mhz, first cut (cascade_ac at tt, working tree on commit 1605fed): RQ set from the biquad's lift read as a fixed shift of 1/Q (l = 61.28 um for A, 132.91 um for B) gave Q 0.5587 for A (+3.23 %), 1.2088 for B (-7.48 %) and 21.90 dB at 2 MHz. Cause: the lift is a nearly fixed fraction of Q (about 14 % in A, 15 % in B), not a fixed shift of 1/Q. Next: each RQ scaled by its section's Q error, then centred between slow_cold and fast_hot, after which the 2 MHz stopband read 23.21 dB at tt.
 - 2026-12-25, cascade_pm_differential at slow_cold (cascade_stability at commit 95a9fc6, minutes = 10): the bench ran past its 10 minutes and gave no figure, because each sweep falls back to a transient operating point. Next: the row runs at tt in CI and at slow_cold from make cascade-corners, with minutes = 30.
 
 ## Measurement code
