@@ -6,7 +6,6 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from estra import bench, cascade, ngspice, trim
-from estra.cascade import CascadeError
 from estra.ngspice import log
 
 RESPONSE = "cascade_response.txt"
@@ -81,8 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        bench.run(main)
-    except CascadeError as error:
-        log(f"FAILED: {error}")
-        sys.exit(1)
+    bench.run(main)

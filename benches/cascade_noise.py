@@ -9,7 +9,6 @@ sys.path.insert(0, os.getcwd())
 from benches import noise as biquad
 from benches.cascade_ac import cascade_deck
 from estra import bench, cascade, ngspice
-from estra.cascade import CascadeError
 from estra.ngspice import log
 
 
@@ -40,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        bench.run(main)
-    except CascadeError as error:
-        log(f"FAILED: {error}")
-        sys.exit(1)
+    bench.run(main)

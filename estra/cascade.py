@@ -28,7 +28,8 @@ NODES = {
 OUTPUTS = ("b_ota2p", "b_ota2n")
 
 
-class CascadeError(ValueError):
+# a trim error, so that bench.run reports it and exits non-zero
+class CascadeError(trim.TrimError):
     pass
 
 
