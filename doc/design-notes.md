@@ -94,7 +94,7 @@ Each bench was timed once at slow_cold with `signoff sim ... --corner slow_cold 
 | cascade_startup | 140 s | 127 s | 149 s | 5 | tt |
 | cascade_stability | 804 s | 208 s | 232 s | 30 | tt |
 
-All five benches take 20 CPU-minutes at slow_cold alone, against a budget of about 7 a corner for the cascade. cascade_startup_time and cascade_pm_differential therefore run at tt in CI, and `make cascade-corners` runs their two benches at slow_cold and fast_hot. The slow_cold and fast_hot figures of those two rows in the table above come from the same `signoff sim` commands that the target makes, started by hand into another run folder. With this split, CI spends about 4.6 CPU-minutes at slow_cold, 5.4 at fast_hot and 10.8 at tt on the cascade, about 21 in all (7 a corner), plus about 4 for the planted fault, which reruns cascade_ac at each corner.
+All five benches take 20 CPU-minutes at slow_cold alone, against a budget of about 7 a corner for the cascade. cascade_startup_time and cascade_pm_differential therefore run at tt in CI, and `make cascade-corners` runs their two benches at slow_cold and fast_hot. The slow_cold and fast_hot figures of those two rows in the table above come from the same `signoff sim` commands that the target makes, started by hand into another run folder. `make cascade-corners` on commit cf70b4a then took 22.7 minutes and read the same figures: start-up 0.05 us at both corners (6.02 and 7.80 mW), differential phase margin 107.17 deg at slow_cold and 77.37 deg at fast_hot, both on section B's second op-amp. With this split, CI spends about 4.6 CPU-minutes at slow_cold, 5.4 at fast_hot and 10.8 at tt on the cascade, about 21 in all (7 a corner), plus about 4 for the planted fault, which reruns cascade_ac at each corner.
 
 At slow_cold the stability deck finds no operating point by gmin or source stepping and ngspice falls back to a transient one, about 90 s before each of the eight sweeps. The same circuit without the probes converges by gmin stepping, and so does the circuit with probes on section A's op-amps alone, but not with probes on section B's. A nodeset of every node from a converged run did not help. At tt a 1 Tohm shunt on every node (the bench's --options rshunt=1e12) lets gmin stepping converge, and it moved no margin by more than 0.02 deg against a run without it. fast_hot converges with it as well.
 
