@@ -74,3 +74,12 @@ crossings: model layout
 # error budget beside the last whole sign-off run, op-amp figures from values.csv or BUDGET_OPTIONS
 budget:
 	$(PYTHON) -m estra.budget --values build/signoff/estra/spec/values.csv --model-logs build/signoff/estra/spec/model $(BUDGET_OPTIONS)
+
+# I/Q pair, outside CI: mismatch by device group at tt, and the I/Q benches at the extremes
+.PHONY: iq-sources iq-corners
+
+iq-sources: model layout
+	$(PYTHON) benches/iq_sources.py --out build/iq-sources
+
+iq-corners: model layout
+	signoff sim $(CONFIG) iq_ac iq_crosstalk --corner slow_cold,fast_hot -j 3 --out build/iq-corners
