@@ -127,7 +127,9 @@ def scratch_cells(text):
     text = insert_param(text, "estra_bias", ".param mismatch_factor={iq_mm_opamp}")
 
     # The bank's switches and units share a subcircuit, so each device type's own coefficient is
-    # scaled there instead. A wrapper subcircuit round the switches would change the draws.
+    # scaled there instead. A wrapper subcircuit round the switches would change the draws, and
+    # the bank must not inherit the filter resistors' switch from estra_lpf.
+    text = insert_param(text, "estra_capbank", ".param mismatch_factor=1")
     for name, group in ((SWITCH_COEFFICIENT, "switch"), (MIM_COEFFICIENT, "cap")):
         value = kit_coefficient(name)
         text = insert_param(text, "estra_capbank", f".param {name}={{{value:g}*iq_mm_{group}}}")
@@ -153,6 +155,13 @@ def check_against_product(results, samples):
     log("iq_sources: every group on repeats the product bench's figures on every seed")
 
 
+def header_temperature(sample):
+    match = re.search(r"^\.temp\s+(\S+)", (sample / "header.spice").read_text(), re.MULTILINE)
+    if not match:
+        raise StudyError(f"{sample}: header sets no temperature")
+    return float(match.group(1))
+
+
 def write_deck(folder, sample, run, code, scratch):
     switches = " ".join(f"iq_mm_{group}={int(group in RUNS[run]['on'])}" for group in GROUPS)
     lpf = scratch / ("estra_lpf_1um.spice" if RUNS[run]["width"] == NARROW_WIDTH else "estra_lpf.spice")
@@ -169,7 +178,7 @@ def write_deck(folder, sample, run, code, scratch):
              ".option klu",
              ".control",
              "set num_threads=1",
-             *iq.ac_control("pair.txt", code, 27, reset=False),
+             *iq.ac_control("pair.txt", code, header_temperature(sample), reset=False),
              ".endc", ".end"]
     ngspice.prepare_folder(folder)
     deck = folder / "pair.sp"
@@ -192,7 +201,8 @@ def main(argv=None):
     parser.add_argument("--from-run", help="an existing signoff sim folder of iq_ac at tt")
     parser.add_argument("--runs", default=",".join(RUNS), help="runs, comma-separated")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once")
-    parser.add_argument("--first", type=int, default=SAMPLES, help="only the first samples, for a quick look")
+    parser.add_argument("--corner", default="tt", help="corner of the samples in --from-run")
+    parser.add_argument("--only", type=int, help="one sample alone, for a quick look")
     args = parser.parse_args(argv)
     out = (ROOT / args.out).resolve()
     runs = args.runs.split(",")
@@ -203,15 +213,16 @@ def main(argv=None):
     # take the samples' headers and netlists from a signoff run of the product's bench
     source = Path(args.from_run).resolve() if args.from_run else out / "signoff"
     if not args.from_run:
-        log(f"iq_sources: signoff sim iq_ac at tt, {SAMPLES} samples, into {source}")
-        subprocess.run(["signoff", "sim", CONFIG, "iq_ac", "--corner", "tt", "-j", str(args.jobs),
+        log(f"iq_sources: signoff sim iq_ac at {args.corner}, {SAMPLES} samples, into {source}")
+        subprocess.run(["signoff", "sim", CONFIG, "iq_ac", "--corner", args.corner, "-j", str(args.jobs),
                         "--out", str(source)], cwd=ROOT, check=True)
-    samples = sorted((source / "spec" / "iq_ac").glob("tt_sample_*"),
+    samples = sorted((source / "spec" / "iq_ac").glob(f"{args.corner}_sample_*"),
                      key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if len(samples) != SAMPLES:
         raise StudyError(f"{source}: {len(samples)} samples, expected {SAMPLES}")
 
-    samples = samples[:args.first]
+    if args.only:
+        samples = [sample for sample in samples if sample.name.endswith(f"_sample_{args.only}")]
 
     # write the scratch netlists once, from the first sample's cells and the product's filter
     scratch = out / "scratch"
@@ -249,8 +260,9 @@ def main(argv=None):
         worst_phase = max(abs(value[1]) for sample in samples for value in results[(run, sample.name)].values())
         if run == "none" and (worst_gain > ZERO_GAIN_DB or worst_phase > ZERO_PHASE_DEG):
             raise StudyError(f"every group off still reads {worst_gain:g} dB and {worst_phase:g} deg")
-        lines.append(f"| {run} | {RUNS[run]['width']:g} um | {np.std(gains, ddof=1):.4f} | "
-                     f"{np.std(phases, ddof=1):.4f} | {worst_gain:.4f} | {worst_phase:.4f} |")
+        spread = [f"{np.std(values, ddof=1):.4f}" if len(values) > 1 else "-" for values in (gains, phases)]
+        lines.append(f"| {run} | {RUNS[run]['width']:g} um | {spread[0]} | {spread[1]} | "
+                     f"{worst_gain:.4f} | {worst_phase:.4f} |")
         log(f"iq_sources: {lines[-1]}")
     lines += ["", "| run | seed | gain at 1 MHz (dB) | phase at 1 MHz (deg) |", "|---|---|---|---|"]
     for run in runs:
