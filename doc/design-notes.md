@@ -63,3 +63,69 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 
 - The start-up fault grounds the pull-down gates. With it, the startup_dead bench leaves the outputs at 6 mV at slow_cold and the settle measurement fails.
 - The Miller-capacitor fault draws both capacitors 19 um square. In a scratch run of the model bench at tt it moved the model's gain-bandwidth from 32.4 to 317.7 MHz, and the stability bench read pm_differential of 18.9 deg at tt and 12.4 deg at fast_hot.
+
+## Matched I/Q pair
+
+estra_iq (design/estra_iq.spice) places two estra_lpf channels side by side. One 4-bit code (trim_0 to trim_3) drives both integrators of both channels, each channel has its own bias pin (ibias_i, ibias_q), and vcm, vdd and vss are shared. The trim procedure takes one AC sweep of the I channel at 27 C with the default code and applies the nearest code to both channels, because channels trimmed apart could sit a code step apart.
+
+| port | direction | description |
+|---|---|---|
+| inp_i, inn_i, inp_q, inn_q | input | differential inputs of the I and Q channels, driven through 200 ohm per side |
+| outp_i, outn_i, outp_q, outn_q | output | low-pass outputs, 4 pF load each |
+| trim_0 to trim_3 | input | one code for all eight banks, LSB first |
+| ibias_i, ibias_q | input | 10 uA into each channel's bias block |
+| vcm | input | 0.9 V reference, shared |
+| vdd, vss | supply | shared |
+
+Two benches judge the pair, both on the extracted op-amps in all four integrators. iq_ac (benches/iq_ac.py, fixture benches/iq_fixture.spice) trims on I, then compares the channels at 100 kHz, 500 kHz and 1 MHz at the corner's temperature and prints the largest gain and phase difference and the image rejection at the frequency where it is lowest. iq_crosstalk (benches/iq_crosstalk.sp, read by `python3 -m estra.iq`) drives a 500 kHz tone that gives 1.2 Vpp at I's output, with Q's inputs at 0.9 V through 200 ohm, vdd and vss each shared through 1 ohm and vcm through 10 kohm. It reads Q's differential output by FFT at 500 kHz and 1 MHz over 6 whole periods after 2 periods of settling, so both tones fall exactly on a bin. The supply power row is read from the same transient (mean bench supply power over the analysed periods, both channels, tone running), which costs no further operating point of four extracted op-amps; a separate start-up bench was not built.
+
+The sign-off tool runs a samples row with two samples or more, so the crosstalk and power rows run on two fixed-seed samples, and every sample must hold. A perfectly matched pair couples nothing into Q's differential output, so crosstalk needs mismatch.
+
+### Figures
+
+Rows of signoff/estra.toml at tt (CI) and the same benches at the extremes, `signoff sim signoff/estra.toml iq_ac --corner CORNER -j 1` and `signoff sim signoff/estra.toml iq_crosstalk --corner CORNER -j 1` on the bench files of commit c73ede2, extracted op-amps, 10 samples for iq_ac and 2 for iq_crosstalk (with -j 2 at fast_hot). Power is judged at tt only; the extremes are shown for reference. The tt run of iq_ac ran before that commit with the same bench and fixture.
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| iq_gain_match, largest over 10 samples | 0.05 dB max | 0.0481 dB (sample 8) | 0.0900 dB (sample 8), missed | 0.0455 dB (sample 8) |
+| iq_phase_match, largest over 10 samples | 0.5 deg max | 0.362 deg (sample 7) | 0.408 deg (sample 7) | 0.338 deg (sample 7) |
+| iq_image_rejection (stretch), lowest | 45 dB min | 49.4 dB (sample 4) | 45.5 dB (sample 8) | 50.5 dB (sample 4) |
+| iq_crosstalk, larger of two samples | -60 dB max | -178.2 dB | -180.3 dB | -168.0 dB |
+| iq_supply_power, larger of two samples | 10 mW max | 6.86 mW | 5.96 mW | 7.73 mW |
+| trim code | | 6 (5 on samples 5 and 9) | 0 | 14 |
+| gain difference at 1 MHz, sigma over 10 seeds | | 0.0238 dB | 0.0347 dB | 0.0224 dB |
+| phase difference at 1 MHz, sigma over 10 seeds | | 0.198 deg | 0.237 deg | 0.184 deg |
+
+The crosstalk reads far below the limit because the pair draws a nearly constant class-A current, so the shared rails carry only 2.0 to 3.9 uV peak to peak (supply_ripple_uv) and Q's mismatch turns little of that into a differential signal. The spectrum floor of Q's output away from the harmonics sits at -260 to -267 dB, so the reading is not limited by the record.
+
+### Bench times and CI
+
+Each bench was timed once at slow_cold with `-j 1` on commit c73ede2, with other work on the machine. iq_ac took 40 to 135 s a sample (10 samples, 10.9 minutes in all), because each operating point of the pair takes 35 to 40 s of gmin stepping, and a sample whose code moves from the default needs two. iq_crosstalk took 163 to 178 s a sample. minutes is 5 for iq_ac and 6 for iq_crosstalk.
+
+In CI every I/Q row is a samples row, so the I/Q benches run at tt only: about 7 CPU-minutes for the 10 iq_ac samples (35 to 75 s each) and about 6 for the two crosstalk samples, 13 CPU-minutes in all, against about 6 a corner planned for the three corners. The extremes run outside CI in `make iq-corners` (both benches at slow_cold and fast_hot, with samples), and their figures are in the table above.
+
+### Resistor width and the sources of mismatch
+
+`make iq-sources` runs benches/iq_sources.py. It takes the 10 tt samples of iq_ac from a signoff run (the headers and the extracted netlist that signoff wrote), builds scratch copies of the netlist in build/iq-sources/scratch, and reruns each seed with mismatch on in one group of devices and off in the rest, at each sample's own trim code. The kit scales every mismatch term by mismatch_factor times MC_MM_SWITCH, and ngspice resolves a .param inside a subcircuit for every subcircuit instantiated below it, so a `.param mismatch_factor={iq_mm_GROUP}` line inside estra_lpf (filter resistors), estra_opamp and estra_bias (op-amps) switches those groups. The bank's switches and MIM units share estra_capbank, so there the kit's own coefficients (sw_mm_vth0 of nfet_01v8_lvt and sw_mm_cmim) are scaled instead. The draws do not depend on the switches: the copy with every group on repeats the product bench's figures on every seed, and the study fails if it does not. The copy with every group off must read zero, and it reads under 1e-5 dB and 1e-4 deg. The narrow copy redraws every filter resistor 1 um wide at the same nominal resistance, from the kit's model (a head of 345.8 ohm um over (W + 0.156 um) and a body of 325 ohm/sq over L + 0.247 um), so RQ becomes 26.74 um long and R12 and R21 43.62 um.
+
+Figures at 1 MHz over the 10 tt seeds (`python3 benches/iq_sources.py --from-run build/iq-run/ac2 --jobs 3`, commit 8ae584f, which is `make iq-sources` on the samples of the tt run above instead of a new signoff run). Sigma is the spread of the signed I-against-Q difference; the largest is over all three frequencies and all seeds.
+
+| mismatch on in | filter resistors | gain sigma | phase sigma | largest gain | largest phase |
+|---|---|---|---|---|---|
+| nothing | 2.85 um | 0.0000 dB | 0.0000 deg | 0.0000 dB | 0.0000 deg |
+| every group (the product) | 2.85 um | 0.0238 dB | 0.198 deg | 0.0481 dB | 0.362 deg |
+| filter resistors | 2.85 um | 0.0151 dB | 0.048 deg | 0.0280 dB | 0.151 deg |
+| op-amps and bias blocks | 2.85 um | 0.0116 dB | 0.194 deg | 0.0222 dB | 0.329 deg |
+| bank switches | 2.85 um | 0.0000 dB | 0.0001 deg | 0.0001 dB | 0.0003 deg |
+| bank MIM units | 2.85 um | 0.0005 dB | 0.004 deg | 0.0011 dB | 0.007 deg |
+| every group | 1 um | 0.0538 dB | 0.232 deg | 0.1071 dB | 0.476 deg |
+| filter resistors | 1 um | 0.0452 dB | 0.145 deg | 0.0848 dB | 0.417 deg |
+
+Widening the filter resistors from 1 um to 2.85 um at the same resistance cuts the gain difference at 1 MHz from 0.054 to 0.024 dB per sigma, and the resistors' own part from 0.045 to 0.015 dB, the factor of about 3 that the kit's body and head terms give for the two widths. The phase difference falls only from 0.232 to 0.198 deg per sigma. The resistors' own phase part falls by the same factor of 3 (0.145 to 0.048 deg), but the op-amps give 0.194 deg per sigma on their own, so the phase difference is set by the op-amps and not by the resistors, the bank switches or the capacitors. Of the three candidate sources, op-amp bandwidth is the main one: the op-amp group's mismatch moves each channel's Q lift and w0 shift, and the study switches that group as a whole (op-amps with their bias blocks) without splitting it further. At 1 um one sample of ten reads 0.107 dB and would miss the 0.05 dB row by a factor of two; at 2.85 um the largest is 0.048 dB, so the gain row holds with little margin and the op-amps give about a quarter of its variance. Wider resistors would not close the phase difference further, because its resistor part is already a quarter of the op-amps' part.
+
+### Design failures
+
+- 2026-12-25, iq_ac, first version: 100 s a sample at tt (18 minutes for 10 samples), because the trim sweep and the matching sweep each solved the pair's operating point (40 s of gmin stepping each, also with itl1 = 400, rshunt or a nodeset on the outputs). Fix: one linear 10 kHz sweep from 10 kHz to 2 MHz serves the trim and holds the three matching points, so a sample whose code stays at the default needs one operating point, and KLU (35 against 43 s an operating point). 9.2 minutes for 10 samples at tt.
+- 2026-12-25, iq_crosstalk, first version: 30 us at a 4 ns step took 9.5 minutes a sample at tt, and the tone came out at 1.174 Vpp because the default code puts the tt corner 2 % low. Fix: 2 settling and 6 analysed periods at a 10 ns step (about 3 minutes a sample) and 0.632 V of differential drive (1.200 Vpp at tt).
+- 2026-12-25, iq_sources, first scratch copy: the bank switches wrapped in a subcircuit of their own changed every draw of the sample (seed 1 with every group on read +0.0205 dB and -0.0094 deg at 100 kHz against the product bench's -0.0279 dB and +0.0315 deg). Fix: the bank's coefficients are scaled in place. The second copy left the bank under estra_lpf's switch, so the switch and capacitor runs read zero. Fix: estra_capbank sets mismatch_factor to 1 itself.
+- 2026-12-25, iq_gain_match at slow_cold, attempt 1 (`signoff sim signoff/estra.toml iq_ac --corner slow_cold -j 1`, commit c73ede2): sample 8 reads 0.0900 dB at 1 MHz (0.0550 dB at 100 kHz, 0.0760 dB at 500 kHz) against 0.05 dB, where tt and fast_hot read 0.0481 and 0.0455 dB on the same seed. At DC the channels agree within 0.002 dB, and at 10 kHz they differ by 0.022 dB. The same seed at slow_cold with mismatch in one group alone (`python3 benches/iq_sources.py --from-run build/iq-run/ac_slow_cold --corner slow_cold --only 8`, commit 8ae584f for the resistor, switch and capacitor runs, and the copy before the bank fix for the op-amp run, which that fix does not touch) gives +0.066 dB and -0.234 deg at 1 MHz from the op-amps and bias block, +0.025 dB and +0.102 deg from the filter resistors, and under 0.0003 dB from the bank's switches and capacitors. The cause is therefore inside the op-amps at -40 C, where one of them moves the in-band gain of its channel although all four show 69 to 70 dB of gain at 10 kHz. Next step: find which op-amp and which device group does it (mismatch on in one op-amp instance at a time), then its headroom at slow_cold. The row is judged at tt in CI, where it is met.
