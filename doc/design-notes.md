@@ -83,7 +83,7 @@ The sign-off tool runs a samples row with two samples or more, so the crosstalk 
 
 ### Figures
 
-Rows of signoff/estra.toml at tt (CI) and the same benches at the extremes, `signoff sim signoff/estra.toml iq_ac --corner CORNER -j 1` and `signoff sim signoff/estra.toml iq_crosstalk --corner CORNER -j 1` on the bench files of commit c73ede2, extracted op-amps, 10 samples for iq_ac and 2 for iq_crosstalk (with -j 2 at fast_hot). Power is judged at tt only; the extremes are shown for reference. The tt run of iq_ac ran before that commit with the same bench and fixture.
+Rows of signoff/estra.toml at tt (CI) and the same benches at the extremes, `signoff sim signoff/estra.toml iq_ac --corner CORNER -j 1` and `signoff sim signoff/estra.toml iq_crosstalk --corner CORNER -j 1` on the bench files of commit c73ede2, extracted op-amps, 10 samples for iq_ac and 2 for iq_crosstalk (with -j 2 at fast_hot). Power is judged at tt only; the extremes are shown for reference. The tt figures were read again on commit c8105cb with `signoff sim signoff/estra.toml iq_ac iq_crosstalk --corner tt -j 3`, and every figure came out the same.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -102,7 +102,7 @@ The crosstalk reads far below the limit because the pair draws a nearly constant
 
 Each bench was timed once at slow_cold with `-j 1` on commit c73ede2, with other work on the machine. iq_ac took 40 to 135 s a sample (10 samples, 10.9 minutes in all), because each operating point of the pair takes 35 to 40 s of gmin stepping, and a sample whose code moves from the default needs two. iq_crosstalk took 163 to 178 s a sample. minutes is 5 for iq_ac and 6 for iq_crosstalk.
 
-In CI every I/Q row is a samples row, so the I/Q benches run at tt only: about 7 CPU-minutes for the 10 iq_ac samples (35 to 75 s each) and about 6 for the two crosstalk samples, 13 CPU-minutes in all, against about 6 a corner planned for the three corners. The extremes run outside CI in `make iq-corners` (both benches at slow_cold and fast_hot, with samples), and their figures are in the table above.
+In CI every I/Q row is a samples row, so the I/Q benches run at tt only. The tt run of both benches on commit c8105cb took 16.8 CPU-minutes (user time, 7.6 minutes on three cores), against about 6 a corner planned for the three corners, so the I/Q pair takes about as much CPU as planned in all but puts it at one corner. The extremes run outside CI in `make iq-corners` (both benches at slow_cold and fast_hot, with samples), and their figures are in the table above.
 
 ### Resistor width and the sources of mismatch
 
