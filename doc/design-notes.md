@@ -128,4 +128,4 @@ Widening the filter resistors from 1 um to 2.85 um at the same resistance cuts t
 - 2026-12-25, iq_ac, first version: 100 s a sample at tt (18 minutes for 10 samples), because the trim sweep and the matching sweep each solved the pair's operating point (40 s of gmin stepping each, also with itl1 = 400, rshunt or a nodeset on the outputs). Fix: one linear 10 kHz sweep from 10 kHz to 2 MHz serves the trim and holds the three matching points, so a sample whose code stays at the default needs one operating point, and KLU (35 against 43 s an operating point). 9.2 minutes for 10 samples at tt.
 - 2026-12-25, iq_crosstalk, first version: 30 us at a 4 ns step took 9.5 minutes a sample at tt, and the tone came out at 1.174 Vpp because the default code puts the tt corner 2 % low. Fix: 2 settling and 6 analysed periods at a 10 ns step (about 3 minutes a sample) and 0.632 V of differential drive (1.200 Vpp at tt).
 - 2026-12-25, iq_sources, first scratch copy: the bank switches wrapped in a subcircuit of their own changed every draw of the sample (seed 1 with every group on read +0.0205 dB and -0.0094 deg at 100 kHz against the product bench's -0.0279 dB and +0.0315 deg). Fix: the bank's coefficients are scaled in place. The second copy left the bank under estra_lpf's switch, so the switch and capacitor runs read zero. Fix: estra_capbank sets mismatch_factor to 1 itself.
-- 2026-12-25, iq_gain_match at slow_cold, attempt 1 (`signoff sim signoff/estra.toml iq_ac --corner slow_cold -j 1`, commit c73ede2): sample 8 reads 0.0900 dB at 1 MHz (0.0550 dB at 100 kHz, 0.0760 dB at 500 kHz) against 0.05 dB, where tt and fast_hot read 0.0481 and 0.0455 dB on the same seed. At DC the channels agree within 0.002 dB, and at 10 kHz they differ by 0.022 dB. The same seed at slow_cold with mismatch in one group alone (`python3 benches/iq_sources.py --from-run build/iq-run/ac_slow_cold --corner slow_cold --only 8`, commit 8ae584f for the resistor, switch and capacitor runs, and the copy before the bank fix for the op-amp run, which that fix does not touch) gives +0.066 dB and -0.234 deg at 1 MHz from the op-amps and bias block, +0.025 dB and +0.102 deg from the filter resistors, and under 0.0003 dB from the bank's switches and capacitors. The cause is therefore inside the op-amps at -40 C, where one of them moves the in-band gain of its channel although all four show 69 to 70 dB of gain at 10 kHz. Next step: find which op-amp and which device group does it (mismatch on in one op-amp instance at a time), then its headroom at slow_cold. The row is judged at tt in CI, where it is met.
+- 2026-12-25, iq_gain_match at slow_cold, attempt 1 (`signoff sim signoff/estra.toml iq_ac --corner slow_cold -j 1`, commit c73ede2): sample 8 reads 0.0900 dB at 1 MHz (0.0550 dB at 100 kHz, 0.0760 dB at 500 kHz) against 0.05 dB, where tt and fast_hot read 0.0481 and 0.0455 dB on the same seed. At DC the channels agree within 0.002 dB, and at 10 kHz they differ by 0.022 dB. The same seed at slow_cold with mismatch in one group alone (`python3 benches/iq_sources.py --from-run build/iq-run/ac_slow_cold --corner slow_cold --only 8`, commit 8ae584f for the resistor, switch and capacitor runs, and the copy before the bank fix for the op-amp run, which that fix does not touch) gives +0.066 dB and -0.234 deg at 1 MHz from the op-amps and bias block, +0.025 dB and +0.102 deg from the filter resistors, and under 0.0003 dB from the bank's switches and capacitors. Scratch decks of the same seed at slow_cold with mismatch on in one op-amp instance at a time (an instance parameter on a copy of the extracted op-amp, bias blocks off, not committed) show that no single op-amp does it: each alone moves the 100 kHz gain by under 0.001 dB and the 1 MHz gain by 0.018 dB at most (Q's OTA1), while all four together give +0.056 dB at 100 kHz and +0.065 dB at 1 MHz. The cause is therefore the op-amps' mismatch acting together at -40 C, most likely through the operating point that their offsets set in both channels (the shared vcm and the outputs' headroom at slow_cold), and not one op-amp's bandwidth; all four show 69 to 70 dB of gain at 10 kHz. Next step: compare the DC operating points of the four op-amps with all four mismatched against one at a time, starting with the output stages' headroom. The row is judged at tt in CI, where it is met.
