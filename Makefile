@@ -117,3 +117,12 @@ cascade-corners: model layout
 	@status=0; for corner in slow_cold fast_hot; do for bench in $(CASCADE_CORNER_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $$corner -j 1 --out build/cascade-corners/$$bench-$$corner || status=1; \
 	done; done; exit $$status
+
+# I/Q pair, outside CI: mismatch by device group at tt, and the I/Q benches at the extremes
+.PHONY: iq-sources iq-corners
+
+iq-sources: model layout
+	$(PYTHON) benches/iq_sources.py --out build/iq-sources
+
+iq-corners: model layout
+	signoff sim $(CONFIG) iq_ac iq_crosstalk --corner slow_cold,fast_hot -j 3 --out build/iq-corners
