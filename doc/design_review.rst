@@ -1,7 +1,7 @@
 Design review of the ESTRA plan
 ===============================
 
-The plan was reviewed against the specification before design work, by reading and hand calculation. A second set of cases came later from another reading of the plan. Each finding below names the case that fails, its severity, the fix that the design carries and the bench or test that covers it. The status column gives the result of the whole sign-off runs of commit 699b1ab on 2026-12-25 (`signoff run` of signoff/estra_opamp.toml and signoff/estra.toml, both SIGNOFF PASS), with the extracted op-amp in both integrators, unless a row names another run.
+The plan was reviewed against the specification before design work, by reading and hand calculation. A second set of cases came later from another reading of the plan. Each finding below names the case that fails, its severity, the fix that the design carries and the bench or test that covers it. The status column gives the result of the whole sign-off runs of commit 699b1ab on 2026-12-25 (`signoff run` of signoff/estra_opamp.toml and signoff/estra.toml, both SIGNOFF PASS), with the extracted op-amp in both integrators, unless a row names another run. The BR rows come from a later review of the parts beyond the specification (the fourth-order cascade and the matched I/Q pair), and their status is from the whole sign-off run of commit a02b237 on 2026-12-25 (`make signoff`, both configurations SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +145,33 @@ The plan was reviewed against the specification before design work, by reading a
      - Each bench timed at slow_cold on the extracted op-amp, minutes about twice that; fingers as wide as matching and tap reach allow.
      - the whole sign-off run in CI under 30 minutes
      - bench times in doc/design-notes.md; the whole .ci/run on a clean clone of commit d331d6e with an empty HOME took 12 minutes (716 s) on 8 cores (both configurations SIGNOFF PASS)
+   * - BR-01
+     - At the default code the cascade's corner is 1.29 MHz at fast_hot, where the stopband reads 15.4 dB at 2 MHz, and section B's Q centred at tt alone reads 3.4 % high there.
+     - serious
+     - The cascade's response and noise benches apply the trim procedure first, the stopband is judged at 27 C after trim, and each section's RQ is centred between its trimmed Q at slow_cold and fast_hot.
+     - cascade_stopband_2mhz, cascade_stopband_4mhz, cascade_q_a and cascade_q_b (cascade_ac bench) at every corner
+     - met, 22.5 dB at 2 MHz (slow_cold) and 46.3 dB at 4 MHz (fast_hot); Q 1.42 % (A) and 1.71 % (B) from their targets, in the run of commit a02b237
+   * - BR-02
+     - A fixed lead capacitor across R12 cancels a third to a half of the integrators' excess phase and spreads Q_B by +-2.4 % over the corners.
+     - serious
+     - No lead capacitor; RQ_B centred as in BR-01.
+     - cascade_q_b at every corner
+     - met, 1.3006 (tt), 1.3289 (slow_cold), 1.2847 (fast_hot) against 1.307
+   * - BR-03
+     - 1 um filter resistors give 0.051 dB of I/Q gain difference per sigma at 1 MHz, so a 0.1 dB row fails on one of 10 samples with a fair chance.
+     - serious
+     - Every filter resistor is 2.85 um wide, and the I/Q rows are 0.05 dB and 0.5 deg.
+     - iq_gain_match and iq_phase_match (iq_ac bench, 10 samples at tt); `make iq-sources` for the width and the source of the phase
+     - met at tt, 0.048 dB and 0.36 deg; per sigma 0.024 dB (2.85 um) against 0.054 dB (1 um), and the phase set by the op-amps (0.19 of 0.20 deg per sigma). At slow_cold one sample reads 0.090 dB, open in signoff/pending
+   * - BR-04
+     - The new rows push CI past 30 minutes.
+     - serious
+     - Each new bench timed at slow_cold on the extracted netlist; the cascade's start-up and stability rows and every I/Q row run at tt in CI and at the extremes from `make cascade-corners` and `make iq-corners`.
+     - the whole CI run
+     - `make signoff` of commit a02b237 took 19 minutes on 8 cores; the whole .ci/run time is in the README
+   * - BR-05
+     - An AC crosstalk row reads round-off, because a symmetric pair with an ideal supply couples nothing.
+     - serious
+     - The crosstalk row is a transient with vdd and vss shared through 1 ohm and vcm through 10 kohm, read by FFT on Q's differential output at 500 kHz and 1 MHz, on fixed-seed mismatch samples.
+     - iq_crosstalk (iq_crosstalk bench, two samples, since the sign-off tool runs a samples row on two or more)
+     - met, -178.2 dB at tt; the shared rails move 2 to 4 uV, so the figure is far below the row and is not limited by the record

@@ -40,6 +40,24 @@ LABELS = {
     "opamp_gain_agreement": "OTA2 gain, two readings apart",
     "model_f3db": "model against transistors, -3 dB frequency",
     "model_gbw": "op-amp gain-bandwidth loaded as OTA2",
+    "cascade_f3db_trimmed": "cascade: -3 dB error after trim at 27 C",
+    "cascade_f3db_temperature": "cascade: -3 dB error at -40 C and 85 C, code held",
+    "cascade_passband": "cascade: passband gain above DC",
+    "cascade_stopband_2mhz": "cascade: attenuation at 2 MHz, trimmed",
+    "cascade_stopband_4mhz": "cascade: attenuation at 4 MHz, trimmed",
+    "cascade_q_a": "cascade: section A Q error against 0.541",
+    "cascade_q_b": "cascade: section B Q error against 1.307",
+    "cascade_node_gain": "cascade: largest inner op-amp output, of full scale",
+    "cascade_hd3": "cascade: HD3, 100 kHz, 1.2 Vpp differential out",
+    "cascade_output_noise": "cascade: output noise, 1 kHz to 2 MHz, trimmed",
+    "cascade_supply_power": "cascade: supply power",
+    "cascade_startup_time": "cascade: start-up after a 10 us supply ramp",
+    "cascade_pm_differential": "cascade: differential phase margin, lowest of four op-amps",
+    "iq_gain_match": "I/Q: gain difference at 0.1, 0.5 and 1 MHz, trimmed",
+    "iq_phase_match": "I/Q: phase difference at 0.1, 0.5 and 1 MHz, trimmed",
+    "iq_image_rejection": "I/Q: image rejection from the two",
+    "iq_crosstalk": "I/Q: crosstalk from a full-scale 500 kHz tone in I to Q",
+    "iq_supply_power": "I/Q: supply power, both channels",
 }
 
 
@@ -103,6 +121,9 @@ def read_values(path):
 def number(value):
     if value != 0 and abs(value) < 0.01:
         return f"{value:.2g}"
+    if 0.999 <= abs(value) < 1:
+        # keep a ratio just under 1 from printing as 1.000
+        return f"{value:.5f}"
     return f"{value:.1f}" if abs(value) >= 10 else f"{value:.2f}" if abs(value) >= 1 else f"{value:.3f}"
 
 

@@ -129,3 +129,8 @@ def test_table_replaced_between_markers(tmp_path):
 def test_project_configuration_reads():
     rows = datasheet.read_rows(CASES.parent.parent / "signoff" / "estra.toml")
     assert "opamp_dc_gain" in rows and "model_gbw" in rows
+
+
+@pytest.mark.parametrize("value, text", [(0.99994, "0.99994"), (1.0, "1.00"), (0.38, "0.380"), (0.00026, "0.00026")])
+def test_ratio_under_one_keeps_its_digits(value, text):
+    assert datasheet.number(value) == text

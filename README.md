@@ -33,11 +33,13 @@ The default code is 6 (0110) on both integrators. Apply the code that the trim p
 
 | block | file | contents |
 |---|---|---|
-| estra_lpf | design/estra_lpf.spice | the biquad: two op-amps, four banks, eight res_high_po resistors, the bias block |
+| estra_lpf | design/estra_lpf.spice | the biquad: two op-amps, four banks, eight res_high_po resistors, the bias block; the RQ and Rin lengths are parameters |
 | estra_opamp | design/estra_opamp.spice | telescopic first stage, cascode references, second stage, Miller compensation, CMFB, start-up pull-down, local bias |
 | estra_auxp, estra_auxn | design/estra_auxp.spice, design/estra_auxn.spice | the auxiliary amplifiers that regulate the NMOS and PMOS cascodes |
 | estra_bias | design/estra_bias.spice | 10 uA mirrors to both op-amps |
 | estra_capbank | design/estra_capbank.spice | 7.5 pF fixed MIM plus a 4-bit bank of 0.4 pF units, nfet_01v8_lvt switches at the summing node |
+| estra_lpf4 | design/estra_lpf4.spice | fourth-order cascade: section A (Q 0.541) then section B (Q 1.307), one code for all eight banks |
+| estra_iq | design/estra_iq.spice | matched I/Q pair: two estra_lpf channels with one code for all eight banks |
 
 The op-amp is drawn in Magic by three Tcl scripts, layout/estra_auxp.tcl, layout/estra_auxn.tcl and layout/estra_opamp.tcl, which call the kit's device generators and draw every wire and via at explicit coordinates. The top cell places both auxiliary amplifiers, a common-centroid input quad with dummies, the Miller units each on its own wire, guard rings and metal3 supply rails, and labels every port and every stability break net on metal. `make layout` writes build/layout/estra_opamp.gds; signoff/estra_opamp.toml signs the drawn op-amp off (DRC in the kit's KLayout deck and in Magic's full rules, LVS, and its block bench on the extracted netlist), and signoff/estra.toml simulates that extracted netlist in both integrators for every row.
 
@@ -47,7 +49,7 @@ doc/estra_opamp_layout.png is rendered from the GDS by `make layout-png` (layout
 
 ## Results
 
-The whole sign-off run of commit 699b1ab on 2026-12-25 ended SIGNOFF PASS for both configurations: signoff/estra_opamp.toml (the drawn op-amp: DRC, LVS, its block bench on the extracted netlist and the layout fault) and signoff/estra.toml (the filter, 14 minutes on 8 cores), with every locked row met at tt, slow_cold and fast_hot and the extracted op-amp in both integrators. The worst corner of each row, each figure marked by the netlist it came from:
+The whole sign-off run of commit a02b237 on 2026-12-25 (`make signoff`, 19 minutes on 8 cores for both) ended SIGNOFF PASS for both configurations: signoff/estra_opamp.toml (the drawn op-amp: DRC, LVS, its block bench on the extracted netlist and the layout fault) and signoff/estra.toml (the filter, the cascade and the I/Q pair), with every locked row met at tt, slow_cold and fast_hot and the extracted op-amp in both integrators. The worst corner of each row, each figure marked by the netlist it came from:
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
@@ -67,7 +69,32 @@ The whole sign-off run of commit 699b1ab on 2026-12-25 ended SIGNOFF PASS for bo
 | model against transistors, -3 dB frequency | 2 % max | 0.19 % | tt | model against extracted |
 | drawn op-amp alone in its block bench, DC gain | 90 dB min | 158.7 dB | fast_hot | extracted |
 
-The bias block, the trim banks and the filter's resistors are simulated from their schematics in every run. The dynamic range stretch row is met (75.6 dB at fast_hot) and the untrimmed spread stretch row misses at fast_hot (+30.8 %, trimmed to 1.43 %). The project's own rows (Q after trim within 3 % of 0.707, the model's gain-bandwidth within 25 to 40 MHz, start-up from the dead state, the output common mode with a fixed bias, the two readings of OTA2's gain, the drawn op-amp's bias pin) are met at every corner. The three planted faults were caught in those runs: one Miller unit a side (model_gbw), the start-up pull-downs on vss (startup_from_dead_state) and one Miller unit left off its wire in the layout (lvs). doc/datasheet.md has every figure at every corner, the trim codes, the model and the error budget.
+The bias block, the trim banks and the filter's resistors are simulated from their schematics in every run. The dynamic range stretch row is met (75.6 dB at fast_hot) and the untrimmed spread stretch row misses at fast_hot (+30.8 %, trimmed to 1.43 %). The project's own rows (Q after trim within 3 % of 0.707, the model's gain-bandwidth within 25 to 40 MHz, start-up from the dead state, the output common mode with a fixed bias, the two readings of OTA2's gain, the drawn op-amp's bias pin) are met at every corner. The four planted faults were caught in those runs: one Miller unit a side (model_gbw), the start-up pull-downs on vss (startup_from_dead_state), one Miller unit left off its wire in the layout (lvs), and the cascade's two sections in the other order (cascade_node_gain, 1.36 of full scale near 0.87 MHz in a scratch run at tt). doc/datasheet.md has every figure at every corner, the trim codes, the model, the error budget and the curves.
+
+The fourth-order cascade and the matched I/Q pair reuse the blocks above, with extracted op-amps, and their rows are the project's own. Their worst figures in the same run:
+
+| row | limit | worst | at | source |
+|---|---|---|---|---|
+| cascade -3 dB frequency after trim at 27 C | 3 % max | 1.97 % | tt | extracted |
+| the same at -40 and 85 C, code held | 10 % max | 4.71 % | tt | extracted |
+| cascade passband above DC | 0.3 dB max | 0.00 dB | every corner | extracted |
+| cascade attenuation at 2 MHz, trimmed | 22 dB min | 22.5 dB | slow_cold | extracted |
+| cascade attenuation at 4 MHz, trimmed | 45 dB min | 46.3 dB | fast_hot | extracted |
+| section A Q against 0.541 | 3 % max | 1.42 % | fast_hot | extracted |
+| section B Q against 1.307 | 3 % max | 1.71 % | slow_cold | extracted |
+| largest inner op-amp output | 1.0 of full scale max | 0.99994 | every corner | extracted |
+| cascade HD3 at 100 kHz, 1.2 Vpp | -66 dBc max | -74.8 dBc | fast_hot | extracted |
+| cascade output noise, trimmed | 150 uVrms max | 110.2 uVrms | fast_hot | extracted |
+| cascade supply power | 10 mW max | 6.93 mW | tt | extracted |
+| cascade start-up | 20 us max | 0.03 us | tt (CI) | extracted |
+| cascade differential phase margin, four op-amps | 55 deg min | 91.3 deg | tt (CI) | extracted |
+| I/Q gain difference at 0.1, 0.5 and 1 MHz, 10 samples | 0.05 dB max | 0.048 dB | tt | extracted |
+| I/Q phase difference, 10 samples | 0.5 deg max | 0.36 deg | tt | extracted |
+| I/Q image rejection from the two (stretch) | 45 dB min | 49.4 dB | tt | extracted |
+| I/Q crosstalk, 2 samples | -60 dB max | -178.2 dB | tt | extracted |
+| I/Q supply power, 2 samples | 10 mW max | 6.86 mW | tt | extracted |
+
+The cascade's start-up and phase margin rows and every I/Q row run at tt in CI, so that CI stays under 30 minutes. `make cascade-corners` and `make iq-corners` run them at slow_cold and fast_hot, and their figures are in doc/datasheet.md. There the cascade's rows are met (phase margin 77.4 deg at fast_hot), but one I/Q mismatch sample misses the gain difference at slow_cold (0.090 dB), which stands open in signoff/pending.
 
 ## Getting started
 
@@ -92,6 +119,9 @@ Run the tests and the whole sign-off, which is the project's test command:
 | `make plots` | the datasheet's curves as PNGs in doc/, from runs under build/plots |
 | `make datasheet-table` | rewrites the datasheet's performance table from the last whole sign-off run |
 | `make budget` | the error budget beside the last whole sign-off run |
+| `make cascade-corners` | the cascade's start-up and stability benches at slow_cold and fast_hot, which CI runs at tt |
+| `make iq-corners` | the I/Q benches at slow_cold and fast_hot, which CI runs at tt |
+| `make iq-sources` | the I/Q differences with mismatch on in one device group at a time |
 | `make crossings` | every bench at the crossings of the supply, temperature and process ranges (doc/crossings.md) |
 | `make layout` | draws the op-amp in batch Magic and writes build/layout/estra_opamp.gds |
 | `make layout-png` | renders doc/estra_opamp_layout.png from that GDS with KLayout |
@@ -100,4 +130,4 @@ CI runs `.ci/run`, which installs the Python packages, checks that every tool is
 
 ## Open items
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, with its reason, and CI prints it. Every part of the specification is built. One row stands there for the sign-off tool: its values.csv marks every filter row "schematic", because the bias block and the trim banks stay schematics beside the extracted op-amp. The model's trim sweep and two-tone IM3 in doc/datasheet.md come from `make trim-sweep` and `make im3` on the extracted op-amp. `make plots` fails on the cascade curve until the cascade_ac bench is in signoff/estra.toml.
+signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, with its reason, and CI prints it. Every part of the specification is built. Two rows stand there. One is for the sign-off tool: its values.csv marks every filter row "schematic", because the bias block and the trim banks stay schematics beside the extracted op-amp. The other is the I/Q gain difference at slow_cold, outside CI, where one of 10 mismatch samples reads 0.090 dB against 0.05 dB (one recorded attempt, doc/design-notes.md).
