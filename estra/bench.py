@@ -102,14 +102,8 @@ def check_temperature(table, temperature, name):
 
 
 def trim_procedure(session):
-    """One AC sweep at 27 C and the default code, and the code for both integrators."""
-    default = ac_at(session, "ac_default_27c", trim.DEFAULT_CODE, 27)
-    code, clipped = trim.pick_code(default)
-    expected = trim.predicted_frequency(default, code)
-    log(f"trim: code {code} for both integrators, expected corner {expected / 1e6:.4f} MHz")
-    if clipped:
-        log("trim: the wanted code lies outside 0 to 15 and was clipped")
-    return default, code
+    """The trim procedure on the biquad: one code for both integrators."""
+    return trim.procedure(lambda name, code, temperature: ac_at(session, name, code, temperature))
 
 
 def run(main):

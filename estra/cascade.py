@@ -154,11 +154,6 @@ def corner_at(session, name, code, temperature, nodes=False, extra_outputs=()):
 
 
 def trim_procedure(session):
-    """One sweep at 27 C and the default code, and the nearest code for every bank."""
-    _, default = corner_at(session, "ac_default_27c", trim.DEFAULT_CODE, 27)
-    code, clipped = trim.pick_code(default)
-    expected = trim.predicted_frequency(default, code)
-    log(f"trim: code {code} for every bank, expected corner {expected / 1e6:.4f} MHz")
-    if clipped:
-        log("trim: the wanted code lies outside 0 to 15 and was clipped")
-    return default, code
+    """The trim procedure on the whole cascade: one code for every bank."""
+    return trim.procedure(lambda name, code, temperature: corner_at(session, name, code, temperature)[1],
+                          "every bank")

@@ -2,11 +2,9 @@
 
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
-from estra.ngspice import OutputError, log, read_table
+from estra.ngspice import OutputError, log, read_table, run_file
 from estra.spectrum import SpectrumError, distortion
 
 
@@ -29,10 +27,7 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=5, help="whole periods at the end")
     args = parser.parse_args(argv)
 
-    # resolve a bare name against the run folder, because post scripts start in the project root
-    path = Path(args.file)
-    if not path.exists() and not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    path = run_file(args.file)
 
     log(f"hd3: reading {path}, last {args.periods} periods of {args.tone:g} Hz")
     try:

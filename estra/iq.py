@@ -2,14 +2,12 @@
 
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from estra import spectrum
-from estra.ngspice import OutputError, log, read_table
+from estra.ngspice import OutputError, log, read_table, run_file
 
 FREQUENCIES = (100e3, 500e3, 1e6)
 MATCH_SWEEP = "lin 10 100k 1meg"
@@ -159,10 +157,7 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=6, help="whole periods at the end")
     args = parser.parse_args(argv)
 
-    # resolve a bare name against the run folder, because post scripts start in the project root
-    path = Path(args.file)
-    if not path.exists() and not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    path = run_file(args.file)
 
     log(f"iq: reading {path}, last {args.periods} periods of {args.tone:g} Hz")
     try:

@@ -230,3 +230,11 @@ def temperature_probe():
 def sensed_temperature(table, column="tsense"):
     value = table[column][0]
     return 27.0 + (value / 1000.0 - 1.0) / 0.01
+
+
+def run_file(name):
+    """A post script's input, a bare name taken from the run folder, since post scripts start in the project root."""
+    path = Path(name)
+    if not path.exists() and not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    return path

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from estra.ngspice import log
+
 TARGET_HZ = 1.00e6
 CFIX_PF = 7.5
 DC_PF = 0.40
@@ -76,6 +78,20 @@ def pick_code(f3db_default, target=TARGET_HZ, default_code=DEFAULT_CODE):
     code = math.floor(exact + 0.5)
     clipped = code < 0 or code > CODES - 1
     return min(max(code, 0), CODES - 1), clipped
+
+
+def procedure(measure, banks="both integrators"):
+    """One sweep at 27 C and the default code, and the nearest code, as (default corner, code).
+
+    measure(name, code, temperature) runs one AC sweep and returns its -3 dB frequency.
+    """
+    default = measure("ac_default_27c", DEFAULT_CODE, 27)
+    code, clipped = pick_code(default)
+    expected = predicted_frequency(default, code)
+    log(f"trim: code {code} for {banks}, expected corner {expected / 1e6:.4f} MHz")
+    if clipped:
+        log("trim: the wanted code lies outside 0 to 15 and was clipped")
+    return default, code
 
 
 def predicted_frequency(f3db_default, code, default_code=DEFAULT_CODE):
