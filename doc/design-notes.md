@@ -105,6 +105,10 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 - 2026-12-25, cascade_q_a, cascade_q_b and cascade_stopband_2mhz, first cut (cascade_ac at tt, working tree on commit 1605fed): RQ set from the biquad's lift read as a fixed shift of 1/Q (l = 61.28 um for A, 132.91 um for B) gave Q 0.5587 for A (+3.23 %), 1.2088 for B (-7.48 %) and 21.90 dB at 2 MHz. Cause: the lift is a nearly fixed fraction of Q (about 14 % in A, 15 % in B), not a fixed shift of 1/Q. Next: each RQ scaled by its section's Q error, then centred between slow_cold and fast_hot, after which the 2 MHz stopband read 23.21 dB at tt.
 - 2026-12-25, cascade_pm_differential at slow_cold (cascade_stability at commit 95a9fc6, minutes = 10): the bench ran past its 10 minutes and gave no figure, because each sweep falls back to a transient operating point. Next: the row runs at tt in CI and at slow_cold from make cascade-corners, with minutes = 30.
 
+## CI time
+
+- 2026-12-25, whole .ci/run on a clean clone of commit 829793a with an empty HOME, with the cascade and the I/Q pair in signoff/estra.toml: 1035 s (17 minutes) on 8 cores, 100 CPU-minutes, both configurations SIGNOFF PASS. `make signoff` on commit a02b237 took 19 minutes beside a `make plots` run on two cores. The biquad alone took 701 s for the whole .ci/run on commit c0c3421.
+
 ## Measurement code
 
 - 2026-12-24, the one-process ngspice session hung at random because select() cannot see text that Python had already buffered. Fix: the session reads the raw pipe.
