@@ -133,7 +133,7 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 - 2026-12-25, first `make plots` stopped after the trim run: `signoff sim` exits non-zero when the default-code row (judged at tt alone in sign-off) reads -23.5 % and +30.8 % at the other corners. Fix: the target ignores that exit and checks instead that the run's values.csv holds the bench's trimmed figure at all three corners, so a bench that fails at any corner still stops the target.
 - 2026-12-25, plot runs at tt on the extracted op-amp (`signoff sim signoff/estra.toml BENCH --corner tt -j 1 --out build/plots/BENCH`, on commit 8596afd): hd3 230 s, noise 31 s, stability 622 s, and trim 58 s for all three corners with -j 2. No bench was added to signoff/estra.toml for the plots.
 - 2026-12-25, `make plots` on commit 3b0a93c took 1195 s (its trim sweep 289 s, then the trim, hd3, noise and stability runs) and failed, as it must, on the cascade curve, because signoff/estra.toml has no cascade_ac bench on this branch. Every other curve was drawn, each PNG 800 x 500 px and 27 to 71 kB.
-
+- 2026-12-25, fresh clone of commit 829793a: `make plots` (with its `make trim-sweep`) took 15.3 minutes and `make im3` 7.6 minutes, run side by side, both exit 0. Every PNG came out byte for byte as committed, and the IM3 figures equal those of commit 8596afd.
 
 ## Matched I/Q pair
 
