@@ -196,3 +196,8 @@ Widening the filter resistors from 1 um to 2.85 um at the same resistance cuts t
 - 2026-12-25, iq_crosstalk, first version: 30 us at a 4 ns step took 9.5 minutes a sample at tt, and the tone came out at 1.174 Vpp because the default code puts the tt corner 2 % low. Fix: 2 settling and 6 analysed periods at a 10 ns step (about 3 minutes a sample) and 0.632 V of differential drive (1.200 Vpp at tt).
 - 2026-12-25, iq_sources, first scratch copy: the bank switches wrapped in a subcircuit of their own changed every draw of the sample (seed 1 with every group on read +0.0205 dB and -0.0094 deg at 100 kHz against the product bench's -0.0279 dB and +0.0315 deg). Fix: the bank's coefficients are scaled in place. The second copy left the bank under estra_lpf's switch, so the switch and capacitor runs read zero. Fix: estra_capbank sets mismatch_factor to 1 itself.
 - 2026-12-25, iq_gain_match at slow_cold, attempt 1 (`signoff sim signoff/estra.toml iq_ac --corner slow_cold -j 1`, commit c73ede2): sample 8 reads 0.0900 dB at 1 MHz (0.0550 dB at 100 kHz, 0.0760 dB at 500 kHz) against 0.05 dB, where tt and fast_hot read 0.0481 and 0.0455 dB on the same seed. At DC the channels agree within 0.002 dB, and at 10 kHz they differ by 0.022 dB. The same seed at slow_cold with mismatch in one group alone (`python3 benches/iq_sources.py --from-run build/iq-run/ac_slow_cold --corner slow_cold --only 8`, commit 8ae584f for the resistor, switch and capacitor runs, and the copy before the bank fix for the op-amp run, which that fix does not touch) gives +0.066 dB and -0.234 deg at 1 MHz from the op-amps and bias block, +0.025 dB and +0.102 deg from the filter resistors, and under 0.0003 dB from the bank's switches and capacitors. Scratch decks of the same seed at slow_cold with mismatch on in one op-amp instance at a time (an instance parameter on a copy of the extracted op-amp, bias blocks off, not committed) show that no single op-amp does it: each alone moves the 100 kHz gain by under 0.001 dB and the 1 MHz gain by 0.018 dB at most (Q's OTA1), while all four together give +0.056 dB at 100 kHz and +0.065 dB at 1 MHz. The cause is therefore the op-amps' mismatch acting together at -40 C, most likely through the operating point that their offsets set in both channels (the shared vcm and the outputs' headroom at slow_cold), and not one op-amp's bandwidth; all four show 69 to 70 dB of gain at 10 kHz. Next step: compare the DC operating points of the four op-amps with all four mismatched against one at a time, starting with the output stages' headroom. The row is judged at tt in CI, where it is met.
+- 2026-12-25, iq_gain_match at slow_cold, draws of the one-op-amp copies. `signoff sim signoff/estra.toml iq_ac --corner slow_cold -j 1 --out build/iqdiag/sc_run` on commit 829793a reads the same 0.0900 dB on sample 8 (8.1 minutes). Scratch decks (build/iqdiag, not committed) built from that sample's header.spice and cells.spice, with the product's filter, pair and fixture and the control section run straight at code 0 and -40 C, repeat the bench's iq_match sweep bit for bit. In a copy with an instance parameter mm on the extracted op-amp (`.param mismatch_factor={mm}` inside it, passed down through estra_lpf and estra_iq) and mismatch on in Q's OTA1 alone, the delvto of each of its 523 transistors is equal to the product deck's, and the other three op-amps read their corner values. The copies therefore draw the same values as the product. That copy reads +0.0006 dB at 100 kHz and +0.0178 dB at 1 MHz, as in attempt 1.
+- 2026-12-25, iq_gain_match at slow_cold, operating point of sample 8. Dynamic gmin, true gmin and source stepping all fail at -40 C in the product bench and in the scratch copy, and ngspice falls back to its transient operating point. Of the 10 slow_cold samples only sample 8 does so at -40 C. The copy with one op-amp's mismatch alone converges by dynamic gmin stepping. In both cases the four op-amps are healthy and alike: start sits at 6 to 12 mV (pull-downs off), cmsense at 0.895 to 0.909 V, gcp1 and gcp2 at 0.55 to 0.63 V and the tail at 0.26 to 0.27 V, and no transistor is out of saturation apart from xmqs and the vrefy replica, which are in triode by design. No op-amp is latched and no aux loop is at a rail. tt on the same seed (27 C, code 6, source stepping) shows the same picture with the output common mode at 0.88 to 0.89 V against 0.90 to 0.91 V, l1 and l2 at 1.09 to 1.11 V against 0.74 to 0.76 V, and every unit node at its summing node. The state that differs is that of the bank's unit nodes. At code 0 they float behind off switches whose body is the summing node, and the fallback leaves them where its ramp put them, 0.76 to 1.09 V against summing nodes near 0.90 V. In the p-side bank of Q's second integrator (xiq.xlpfq.xc2p) they sit at 0.317 V, 0.58 V below tp, so the drain junctions of its four switches are forward-biased. xs3 carries 7.4 nA at 0.28 uS and the bank has 0.53 uS in all (1.9 Mohm), where the same switch in I's bank reads gmin (1e-12 S) and the other banks' unit nodes sit within 0.19 V of their summing nodes. This is not a DC solution, because a 10 Gohm resistor from each unit node to its summing node still leaves the node at 0.317 V, so the fallback returns the state at the end of its transient.
+- 2026-12-25, iq_gain_match at slow_cold, the mechanism. The 15 off units of that bank (about 0.45 pF each with the parasitic) in series with the forward-biased junctions form a doublet near 12 kHz across the p side of Q's second integrator. In the AC sweep the bank's unit node follows tp below the corner, and (v(n3) - v(tp)) / (v(outp_q) - v(tp)) reads 0.0008 at 10 Hz, 0.62 at +50 deg at 10 kHz and 0.96 at 100 kHz, where every other bank reads 0.968 at every frequency. Above the corner the branch is a 1.9 Mohm loss across one side of C2, which lowers Q's passband gain by about R21 x R12 x G / (2 x RQ) = 0.6 %, or 0.054 dB, against the 0.056 dB that the fallback adds at 100 kHz over the converged operating point below. The I against Q phase peaks at 0.187 deg at 10 kHz on the step. What is shown is the junction state, the doublet and its size. Why gmin and source stepping fail on this sample is not shown: a nodeset of the 32 unit nodes alone at 0.9 V and `.option rshunt=1e12` both still fell back to the transient (rshunt left the node at 0.305 V).
+- 2026-12-25, iq_gain_match at slow_cold, sample 8 on a converged operating point. Newton from a nodeset of every node of the fallback's state, with the 32 unit nodes moved to their summing node, converges with no stepping and moves none of the op-amp nodes by more than 0.19 mV. Sample 8 then reads -0.0009 dB at 100 kHz, +0.0212 dB at 500 kHz and +0.0522 dB at 1 MHz (0.198 deg largest phase), and the channels agree within 0.002 dB from DC to 10 kHz. tt reads -0.0009, +0.0211 and +0.0481 dB on the same seed. With mismatch in the four op-amps alone (bias blocks, resistors and banks off), the fallback gives +0.0563 dB at 100 kHz and +0.0650 dB at 1 MHz and a converged operating point gives +0.0007 and +0.0276 dB. The four one-op-amp copies, each converged by gmin stepping, sum to +0.0007 and +0.0277 dB. The op-amps' mismatch therefore adds linearly. What did not add was the solver's path, because one op-amp's mismatch lets gmin stepping converge and the four together do not.
+- 2026-12-25, iq_gain_match at slow_cold, fix and next step. The figure of attempt 1 was read on an operating point that is not a DC solution, so the fix belongs in the bench and not in a block. iq_ac should refuse an AC sweep after the transient fallback ("Transient op" in its log), or solve again by Newton from a nodeset of the fallback's state with the unit nodes at their summing node, as the scratch deck did. The stability and cascade benches, which already fall back at slow_cold, should be checked the same way. That change would move sample 8 at slow_cold from 0.0900 to 0.0522 dB, which still misses 0.05 dB by 0.002 dB, so the row stays missed at slow_cold. In silicon the forward junction pulls the unit node up toward the summing node, so its resistance grows about as the time since power-up, and by the diode law the loss should fall below 0.001 dB within about 1 ms at -40 C. That estimate was not simulated. A design guard, a device that parks each off unit node at vcm or a switch body on vss, would also remove the state, but it loads the outputs or adds body effect to the on switches and needs the layout redrawn. Next step: the bench change in its own issue, then iq_ac and `make iq-sources` at slow_cold on converged operating points, to split the remaining 0.052 dB between the filter resistors and the op-amps.
