@@ -104,6 +104,7 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 
 - 2026-12-25, cascade_q_a, cascade_q_b and cascade_stopband_2mhz, first cut (cascade_ac at tt, working tree on commit 1605fed): RQ set from the biquad's lift read as a fixed shift of 1/Q (l = 61.28 um for A, 132.91 um for B) gave Q 0.5587 for A (+3.23 %), 1.2088 for B (-7.48 %) and 21.90 dB at 2 MHz. Cause: the lift is a nearly fixed fraction of Q (about 14 % in A, 15 % in B), not a fixed shift of 1/Q. Next: each RQ scaled by its section's Q error, then centred between slow_cold and fast_hot, after which the 2 MHz stopband read 23.21 dB at tt.
 - 2026-12-25, cascade_pm_differential at slow_cold (cascade_stability at commit 95a9fc6, minutes = 10): the bench ran past its 10 minutes and gave no figure, because each sweep falls back to a transient operating point. Next: the row runs at tt in CI and at slow_cold from make cascade-corners, with minutes = 30.
+- 2026-12-25, cascade_pm_differential at slow_cold, the 107.17 deg of `make cascade-corners` on commit cf70b4a: every sweep took its operating point from the transient fallback, which need not be a DC solution (see Measurement code), so the figure is not valid, and the benches refuse it since commit bfe7ecf. Next: find why the probed cascade does not converge by gmin stepping at -40 C (the unprobed cascade and the one with probes on section A alone do), for example by a nodeset of the bank's unit nodes at their summing nodes, as the I/Q study found for its bank.
 
 ## CI time
 
@@ -116,6 +117,7 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 - 2026-12-24, an ideal driver in a test loop divided by zero. Fix: the formula is written without fractions, so T falls back to the voltage-injection ratio.
 - 2026-12-24, a common-mode break at the op-amp outputs read about -390 dB on the stand-in filter and never crossed 0 dB, as the review predicted. The bench breaks the common-mode loop at cmfb.
 - 2026-12-24, signoff also reads stderr for figures, so progress lines never contain an equals sign.
+- 2026-12-25, an operating point from ngspice's transient fallback gave a false I/Q figure at slow_cold (0.0900 dB on sample 8, with one bank's floating unit nodes 0.58 V below their summing node, where a converged point reads 0.0522 dB). Fix: estra/ngspice.py refuses any command-bench analysis whose log holds "Transient op started" (commit bfe7ecf). The logs of the clean-clone CI run of commit 829793a hold no such line, so no CI figure came from the fallback. The cascade's stability deck at slow_cold and I/Q sample 8 at slow_cold fall back, so `make cascade-corners` and `make iq-corners` now fail there. The crossing runs of doc/crossings.md were made before this check and were not rerun.
 
 ## Planted faults
 
