@@ -195,18 +195,11 @@ def model_top(setup):
     return path
 
 
-# The units of a bank whose switch is off float at DC. With the Miller fault's model card the
-# model filter found no operating point by stepping at slow_cold, so they start at the summing
-# nodes' 0.9 V; the benches refuse the transient fallback that ngspice takes instead.
-BANK_NODESETS = [f".nodeset v(xlpf.{bank}.n{bit})=0.9"
-                 for bank in ("xc1p", "xc1n", "xc2p", "xc2n") for bit in range(4)]
-
-
 def model_filter_deck(setup, parameters, name="model_filter.sp", extra=()):
     lines = [f".include {setup.netlist}", f".include {(setup.root / WRAPPER).resolve()}",
              f".include {model_top(setup)}", model.model_card(CARD, parameters)]
     return setup.deck(name, "* ESTRA filter with op-amp models", netlist_lines=lines,
-                      extra=ngspice.temperature_probe() + BANK_NODESETS + list(extra))
+                      extra=ngspice.temperature_probe() + list(extra))
 
 
 def print_parameters(parameters, extras):

@@ -162,7 +162,7 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - Every filter resistor is 2.85 um wide, and the I/Q rows are 0.05 dB and 0.5 deg.
      - iq_gain_match and iq_phase_match (iq_ac bench, 10 samples at tt); `make iq-sources` for the width and the source of the phase
-     - met at tt, 0.048 dB and 0.36 deg; per sigma 0.024 dB (2.85 um) against 0.054 dB (1 um), and the phase set by the op-amps (0.19 of 0.20 deg per sigma). At slow_cold one sample finds its operating point only by the transient fallback, which the benches refuse, and reads 0.0522 dB on a converged point from a scratch deck; open in signoff/pending
+     - met at tt, 0.048 dB and 0.36 deg; per sigma 0.024 dB (2.85 um) against 0.054 dB (1 um), and the phase set by the op-amps (0.19 of 0.20 deg per sigma). At slow_cold one sample finds its operating point only by the transient fallback, which is not a DC solution there, and reads 0.0522 dB on a converged point from a scratch deck; open in signoff/pending
    * - BR-04
      - The new rows push CI past 30 minutes.
      - serious

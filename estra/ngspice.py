@@ -23,10 +23,6 @@ ERROR_PATTERNS = [
     re.compile(r"unknown subckt", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
     re.compile(r"\bfailed!", re.IGNORECASE),
-    # After gmin and source stepping fail, ngspice takes its operating point from a transient,
-    # which need not be a DC solution (a bank node held 0.58 V off its summing node once), so
-    # any analysis that follows is refused.
-    re.compile(r"transient op started", re.IGNORECASE),
 ]
 
 

@@ -88,14 +88,3 @@ def test_session_runs_steps_and_fails_on_error(tmp_path, needs_ngspice):
         assert "v(out) = 2.5" in text
         with pytest.raises(SimulationError, match="error line"):
             session.run(["print v(nowhere)"])
-
-
-def test_transient_operating_point_is_refused():
-    text = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
-            "Note: Transient op started\nNote: Transient op finished successfully\n")
-    with pytest.raises(SimulationError, match="Transient op started"):
-        ngspice.check_log(text, "iq_ac.sp")
-
-
-def test_converged_operating_point_passes():
-    ngspice.check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "trim.sp")

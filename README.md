@@ -94,7 +94,7 @@ The fourth-order cascade and the matched I/Q pair reuse the blocks above, with e
 | I/Q crosstalk, 2 samples | -60 dB max | -178.2 dB | tt | extracted |
 | I/Q supply power, 2 samples | 10 mW max | 6.86 mW | tt | extracted |
 
-The cascade's start-up and phase margin rows and every I/Q row run at tt in CI, so that CI stays under 30 minutes. `make cascade-corners` and `make iq-corners` run them at slow_cold and fast_hot, and their figures are in doc/datasheet.md. There the cascade's rows are met at fast_hot (phase margin 77.4 deg), but at slow_cold the cascade's stability deck and one I/Q mismatch sample find their operating point only through ngspice's transient fallback, which the benches now refuse. On a converged point that I/Q sample still misses the gain difference (0.0522 dB against 0.05 dB). Both stand open in signoff/pending.
+The cascade's start-up and phase margin rows and every I/Q row run at tt in CI, so that CI stays under 30 minutes. `make cascade-corners` and `make iq-corners` run them at slow_cold and fast_hot, and their figures are in doc/datasheet.md. There the cascade's rows are met at fast_hot (phase margin 77.4 deg), but at slow_cold the cascade's stability deck and one I/Q mismatch sample find their operating point only through ngspice's transient fallback, which need not be a DC solution, so their figures there are not valid. On a converged point that I/Q sample still misses the gain difference (0.0522 dB against 0.05 dB). Both stand open in signoff/pending.
 
 ## Getting started
 
@@ -130,4 +130,4 @@ CI runs `.ci/run`, which installs the Python packages, checks that every tool is
 
 ## Open items
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, with its reason, and CI prints it. Every part of the specification is built. Three rows stand there. One is for the sign-off tool: its values.csv marks every filter row "schematic", because the bias block and the trim banks stay schematics beside the extracted op-amp. Two are outside CI, at slow_cold. The cascade's stability bench finds no converged operating point there. One of 10 I/Q mismatch samples finds none either, and on a converged point from a scratch deck it reads 0.0522 dB against 0.05 dB (doc/design-notes.md).
+signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, with its reason, and CI prints it. Every part of the specification is built. Four rows stand there. One is for the sign-off tool: its values.csv marks every filter row "schematic", because the bias block and the trim banks stay schematics beside the extracted op-amp. One is a bench check not built yet: the benches still accept an operating point that ngspice takes from its transient fallback. Two are outside CI, at slow_cold. The cascade's stability bench finds no converged operating point there. One of 10 I/Q mismatch samples finds none either, and on a converged point from a scratch deck it reads 0.0522 dB against 0.05 dB (doc/design-notes.md).

@@ -118,7 +118,7 @@ Some rows run at tt alone in CI to hold its time under 30 minutes, and at the tw
 | I/Q phase difference, 10 samples | tt | `make iq-corners` | 0.408 deg | 0.338 deg |
 | I/Q crosstalk, 2 samples | tt | `make iq-corners` | -180.3 dB | -168.0 dB |
 
-The extremes come from `make cascade-corners` on commit cf70b4a and from `signoff sim signoff/estra.toml iq_ac iq_crosstalk --corner CORNER -j 1` (the runs of `make iq-corners`) on commit c73ede2, both on 2026-12-25. At slow_cold two figures came from an operating point that ngspice took from its transient fallback after gmin and source stepping failed, and such a point need not be a DC solution. The cascade's stability deck falls back at every sweep there, and I/Q sample 8 fell back at -40 C, where it read 0.090 dB with one bank's floating unit nodes held 0.58 V below their summing node. Newton from that state with the nodes moved back converges, and the sample then reads 0.0522 dB at 1 MHz, against 0.048 dB at tt on the same seed, which still misses 0.05 dB. Every command bench now refuses an analysis after the fallback, so both targets fail at slow_cold until their benches find a converged point. Both items are open in signoff/pending. The I/Q figures are the schematic's random mismatch only. Before they hold on silicon, the two channels must be drawn as mirror images with common-centroid resistors, because a gradient across the pair would add to them.
+The extremes come from `make cascade-corners` on commit cf70b4a and from `signoff sim signoff/estra.toml iq_ac iq_crosstalk --corner CORNER -j 1` (the runs of `make iq-corners`) on commit c73ede2, both on 2026-12-25. At slow_cold two figures came from an operating point that ngspice took from its transient fallback after gmin and source stepping failed, and such a point need not be a DC solution. The cascade's stability deck falls back at every sweep there, and I/Q sample 8 fell back at -40 C, where it read 0.090 dB with one bank's floating unit nodes held 0.58 V below their summing node. Newton from that state with the nodes moved back converges, and the sample then reads 0.0522 dB at 1 MHz, against 0.048 dB at tt on the same seed, which still misses 0.05 dB. The benches do not yet refuse an analysis after the fallback, so both targets still print a figure there. Both items, and the missing check, are open in signoff/pending. The I/Q figures are the schematic's random mismatch only. Before they hold on silicon, the two channels must be drawn as mirror images with common-centroid resistors, because a gradient across the pair would add to them.
 
 ## Drawn op-amp
 

@@ -119,6 +119,7 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 - 2026-12-24, signoff also reads stderr for figures, so progress lines never contain an equals sign.
 - 2026-12-25, an operating point from ngspice's transient fallback gave a false I/Q figure at slow_cold (0.0900 dB on sample 8, with one bank's floating unit nodes 0.58 V below their summing node, where a converged point reads 0.0522 dB). Fix: estra/ngspice.py refuses any command-bench analysis whose log holds "Transient op started" (commit bfe7ecf). The logs of the clean-clone CI run of commit 829793a hold no such line, so no CI figure came from the fallback. The cascade's stability deck at slow_cold and I/Q sample 8 at slow_cold fall back, so `make cascade-corners` and `make iq-corners` now fail there. The crossing runs of doc/crossings.md were made before this check and were not rerun.
 - 2026-12-25, with that check the clean-clone CI run of commit 65c6186 failed its faults check: under the Miller fault the model filter at slow_cold (model card with GBW 117 MHz and k3 of -31239 /V2) found no operating point by gmin or source stepping, the bench stopped on the transient fallback, and a crash is no catch. Fix: the model filter deck sets each bank's unit nodes, which float when their switch is off, to the summing nodes' 0.9 V with .nodeset. The faulted bench then converged by gmin stepping at all three corners and missed model_gbw (117.2 to 119.0 MHz), and the product's model bench at slow_cold read 0.17042 % against 0.17045 % before (`signoff sim signoff/estra.toml model --corner slow_cold -j 1`).
+- 2026-12-25, the clean-clone CI run of commit d577ee4 then failed on the product: with the nodeset, the model filter at fast_hot fell back to the transient operating point, where it had converged by gmin stepping without one, so model_f3db and model_gbw gave no value there. The check and the nodeset were both taken back, and the code is again that of commit 829793a, whose CI logs hold no fallback. Next, in its own issue: a bench that meets the fallback solves again from a converged start (a nodeset on retry only, or the banks' unit nodes parked), and then the check returns with the cascade's and the I/Q pair's slow_cold runs on converged points.
 
 ## Planted faults
 
