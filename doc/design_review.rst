@@ -168,7 +168,7 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - Each new bench timed at slow_cold on the extracted netlist; the cascade's start-up and stability rows and every I/Q row run at tt in CI and at the extremes from `make cascade-corners` and `make iq-corners`.
      - the whole CI run
-     - `make signoff` of commit a02b237 took 19 minutes on 8 cores (on a machine shared with a plot run), and the whole .ci/run on a clean clone of commit 829793a with an empty HOME took 17 minutes (1035 s), both configurations SIGNOFF PASS
+     - `make signoff` of commit a02b237 took 19 minutes on 8 cores (on a machine shared with a plot run), and the whole .ci/run on a clean clone of commit cb5b21d with an empty HOME took 14.5 minutes (868 s), both configurations SIGNOFF PASS
    * - BR-05
      - An AC crosstalk row reads round-off, because a symmetric pair with an ideal supply couples nothing.
      - serious

@@ -126,7 +126,7 @@ Run the tests and the whole sign-off, which is the project's test command:
 | `make layout` | draws the op-amp in batch Magic and writes build/layout/estra_opamp.gds |
 | `make layout-png` | renders doc/estra_opamp_layout.png from that GDS with KLayout |
 
-CI runs `.ci/run`, which installs the Python packages, checks that every tool is on the PATH (it fails when magic, netgen or klayout is missing), prints the open items of signoff/pending and calls `make check`. That builds the model and the layout from source and runs `signoff run` on every configuration in signoff/, the drawn op-amp's first. On a clean clone of commit 829793a with an empty HOME the whole of .ci/run took 17 minutes (1035 s) on 8 cores, with the cascade and the I/Q pair in signoff/estra.toml, and both configurations ended SIGNOFF PASS.
+CI runs `.ci/run`, which installs the Python packages, checks that every tool is on the PATH (it fails when magic, netgen or klayout is missing), prints the open items of signoff/pending and calls `make check`. That builds the model and the layout from source and runs `signoff run` on every configuration in signoff/, the drawn op-amp's first. On a clean clone of commit cb5b21d with an empty HOME the whole of .ci/run took 14.5 minutes (868 s) on 8 cores (17 minutes for commit 829793a, whose code is the same), with the cascade and the I/Q pair in signoff/estra.toml, and both configurations ended SIGNOFF PASS.
 
 ## Open items
 

@@ -109,6 +109,7 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 ## CI time
 
 - 2026-12-25, whole .ci/run on a clean clone of commit 829793a with an empty HOME, with the cascade and the I/Q pair in signoff/estra.toml: 1035 s (17 minutes) on 8 cores, 100 CPU-minutes, both configurations SIGNOFF PASS. `make signoff` on commit a02b237 took 19 minutes beside a `make plots` run on two cores. The biquad alone took 701 s for the whole .ci/run on commit c0c3421.
+- 2026-12-25, whole .ci/run on a clean clone of commit cb5b21d (the code of 829793a, after the check and the nodeset were taken back): 868 s on 8 cores, 80 CPU-minutes, both configurations SIGNOFF PASS, and no log of its sign-off runs holds the transient fallback.
 
 ## Measurement code
 
