@@ -6,11 +6,10 @@ import sys
 from pathlib import Path
 
 from estra import loopgain, ngspice, trim
-from estra.ngspice import log
+from estra.ngspice import TEMPERATURE_TOLERANCE, check_temperature, log  # noqa: F401 (used by the benches)
 
 DEFAULT_PARAMS = ".param trim1=6 trim2=6 vamp=0 ftone=100k"
 TRIM_SWEEP = "dec 100 10k 10meg"
-TEMPERATURE_TOLERANCE = 0.05
 
 
 class BenchError(RuntimeError):
@@ -92,13 +91,6 @@ def response_at(session, name, code, temperature):
     table = ngspice.read_table(session.folder / output, ["frequency", "re", "im", "tsense"])
     check_temperature(table, temperature, name)
     return table
-
-
-def check_temperature(table, temperature, name):
-    sensed = ngspice.sensed_temperature(table)
-    log(f"{name}: analysis ran at {sensed:.2f} C (asked for {temperature:g} C)")
-    if abs(sensed - temperature) > TEMPERATURE_TOLERANCE:
-        raise BenchError(f"{name}: ran at {sensed:.2f} C, not {temperature:g} C")
 
 
 def trim_procedure(session):

@@ -9,7 +9,6 @@ from estra.ngspice import log
 
 PARAMS = ".param trim=6 vamp=0 ftone=100k"
 SWEEP = "dec 100 10k 10meg"
-TEMPERATURE_TOLERANCE = 0.05
 Q_A = 1 / (2 * math.cos(math.pi / 8))
 Q_B = 1 / (2 * math.cos(3 * math.pi / 8))
 NODE_BAND = (10e3, 2e6)
@@ -137,10 +136,7 @@ def response_at(session, name, code, temperature, nodes=False, extra_outputs=())
     session.run(lines, outputs=[output] + [path for path, _ in extra_outputs])
 
     table = ngspice.read_table(session.folder / output, ["frequency", "tsense"] + vectors)
-    sensed = ngspice.sensed_temperature(table)
-    log(f"{name}: analysis ran at {sensed:.2f} C (asked for {temperature:g} C)")
-    if abs(sensed - temperature) > TEMPERATURE_TOLERANCE:
-        raise CascadeError(f"{name}: ran at {sensed:.2f} C, not {temperature:g} C")
+    ngspice.check_temperature(table, temperature, name)
     return table
 
 

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 GUARD_SECONDS = 900
+TEMPERATURE_TOLERANCE = 0.05
 
 ERROR_PATTERNS = [
     re.compile(r"\berror\b", re.IGNORECASE),
@@ -230,6 +231,14 @@ def temperature_probe():
 def sensed_temperature(table, column="tsense"):
     value = table[column][0]
     return 27.0 + (value / 1000.0 - 1.0) / 0.01
+
+
+def check_temperature(table, temperature, name):
+    """Refuse an analysis that ran at another temperature than the one asked for."""
+    sensed = sensed_temperature(table)
+    log(f"{name}: analysis ran at {sensed:.2f} C (asked for {temperature:g} C)")
+    if abs(sensed - temperature) > TEMPERATURE_TOLERANCE:
+        raise OutputError(f"{name}: ran at {sensed:.2f} C, not {temperature:g} C")
 
 
 def run_file(name):
