@@ -34,6 +34,16 @@ xs1 n1 b1 vg vg sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps
 xs2 n2 b2 vg vg sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xs3 n3 b3 vg vg sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
+* off units parked on vdd
+* An off unit's bottom plate would float behind its switch, so the solver could leave it anywhere and
+* at 85 C the switch's drain junction rectifies the output swing. Each pfet holds its unit's plate at
+* vdd while the bit is low, so every junction of the bank stays reverse-biased in every code. W
+* follows the unit count, for about 2.5 ns of Ron x C at ss, 1.62 V, -40 C.
+xp0 n0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1 n1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2 n2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp3 n3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 * isolated p-well to deep n-well, deep n-well tied to vdd
 * The kit's pw2dn diode stalls the transient at a low supply during the ramp, so its 0.9 V reverse-bias
 * capacitance for a 300 um2 well (about 0.1 pF) is placed as an estimate instead.
