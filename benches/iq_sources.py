@@ -18,8 +18,8 @@ from estra.ngspice import log
 
 CONFIG = "signoff/estra.toml"
 SAMPLES = 10
-FILTER_WIDTH = 2.85
-NARROW_WIDTH = 1.0
+FILTER_WIDTH = 5.73
+REDRAWN_WIDTHS = (2.85, 1.0)
 GROUPS = ("res", "opamp", "switch", "cap")
 ZERO_GAIN_DB = 1e-5
 ZERO_PHASE_DEG = 1e-4
@@ -43,8 +43,10 @@ RUNS = {
     "opamp": {"width": FILTER_WIDTH, "on": ("opamp",)},
     "switch": {"width": FILTER_WIDTH, "on": ("switch",)},
     "cap": {"width": FILTER_WIDTH, "on": ("cap",)},
-    "all_1um": {"width": NARROW_WIDTH, "on": GROUPS},
-    "res_1um": {"width": NARROW_WIDTH, "on": ("res",)},
+    "all_2p85um": {"width": 2.85, "on": GROUPS},
+    "res_2p85um": {"width": 2.85, "on": ("res",)},
+    "all_1um": {"width": 1.0, "on": GROUPS},
+    "res_1um": {"width": 1.0, "on": ("res",)},
 }
 
 
@@ -90,7 +92,7 @@ def subckt_defaults(text, name):
     raise StudyError(f"subcircuit {name} missing")
 
 
-def narrow_filter(text, width):
+def redrawn_filter(text, width):
     """Filter resistors redrawn at another width with the same nominal resistance."""
     defaults = subckt_defaults(text, "estra_lpf")
     count = 0
@@ -110,6 +112,11 @@ def narrow_filter(text, width):
     if count == 0:
         raise StudyError("no filter resistor found in estra_lpf")
     return result
+
+
+def filter_name(width):
+    """Scratch filter netlist of a width, the product's own at its drawn width."""
+    return "estra_lpf.spice" if width == FILTER_WIDTH else f"estra_lpf_{width:g}um.spice"
 
 
 def kit_coefficient(name):
@@ -164,7 +171,7 @@ def header_temperature(sample):
 
 def write_deck(folder, sample, run, code, scratch):
     switches = " ".join(f"iq_mm_{group}={int(group in RUNS[run]['on'])}" for group in GROUPS)
-    lpf = scratch / ("estra_lpf_1um.spice" if RUNS[run]["width"] == NARROW_WIDTH else "estra_lpf.spice")
+    lpf = scratch / filter_name(RUNS[run]["width"])
     lines = [f"* ESTRA I/Q mismatch sources, {run}, {sample.name}",
              f".include {sample / 'header.spice'}",
              f".param {switches}",
@@ -231,7 +238,8 @@ def main(argv=None):
     lpf = (ROOT / "design" / "estra_lpf.spice").read_text()
     lpf = insert_param(lpf, "estra_lpf", ".param mismatch_factor={iq_mm_res}")
     (scratch / "estra_lpf.spice").write_text(lpf)
-    (scratch / "estra_lpf_1um.spice").write_text(narrow_filter(lpf, NARROW_WIDTH))
+    for width in REDRAWN_WIDTHS:
+        (scratch / filter_name(width)).write_text(redrawn_filter(lpf, width))
     for sample in samples[1:]:
         if (sample / "cells.spice").read_text() != (samples[0] / "cells.spice").read_text():
             raise StudyError(f"{sample}: cells differ from the first sample's")

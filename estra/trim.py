@@ -102,24 +102,83 @@ def error_pct(frequency, target=TARGET_HZ):
     return (frequency / target - 1) * 100
 
 
-def quality_factor(frequency, real, imaginary):
-    """Q of a second-order low-pass: the gain where the phase has fallen 90 deg, over the gain at the start."""
+FIT_BAND = (10e3, 3e6)
+FIT_RESIDUE_DB = 0.05
+FIT_ITERATIONS = 100
+DB_PER_NEPER = 20 / math.log(10)
+
+
+def second_order_fit(frequency, gain_db, band=FIT_BAND):
+    """Least-squares fit of a magnitude in dB to H0 / (1 - x^2 + j x / Q), x = f / f0.
+
+    Returns (H0, f0, Q, rms residue in dB). The phase is not used, because a few degrees of
+    op-amp excess phase near f0 move the -90 deg point well away from f0.
+    """
+    frequency, gain_db = checked_sweep(frequency, np.asarray(gain_db, dtype=float), "gain")
+    if frequency[0] > band[0] * 1.001 or frequency[-1] < band[1] * 0.999:
+        raise TrimError(f"sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover "
+                        f"the fit band {band[0]:.4g} to {band[1]:.4g} Hz")
+    inside = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
+    if np.count_nonzero(inside) < 10:
+        raise TrimError(f"only {np.count_nonzero(inside)} points in the fit band")
+    frequency, gain_db = frequency[inside], gain_db[inside]
+
+    # start from the low-frequency gain, the -3 dB point and a Butterworth Q
+    level = gain_db[0] - HALF_POWER_DB
+    if np.all(gain_db >= level):
+        raise TrimError(f"response never falls 3 dB below its start up to {frequency[-1]:.4g} Hz")
+    parameters = np.array([gain_db[0], math.log(corner_frequency(frequency, gain_db)),
+                           math.log(BUTTERWORTH_Q)])
+
+    def model(parameters):
+        x = frequency * math.exp(-parameters[1])
+        inverse_q2 = math.exp(-2 * parameters[2])
+        denominator = (1 - x * x) ** 2 + x * x * inverse_q2
+        value = parameters[0] - DB_PER_NEPER / 2 * np.log(denominator)
+        jacobian = np.empty((len(x), 3))
+        jacobian[:, 0] = 1
+        jacobian[:, 1] = DB_PER_NEPER / 2 * x * (-4 * x * (1 - x * x) + 2 * x * inverse_q2) / denominator
+        jacobian[:, 2] = DB_PER_NEPER * x * x * inverse_q2 / denominator
+        return value, jacobian
+
+    # Levenberg-Marquardt on (H0 in dB, ln f0, ln Q)
+    damping = 1e-3
+    value, jacobian = model(parameters)
+    cost = float(np.sum((value - gain_db) ** 2))
+    for _ in range(FIT_ITERATIONS):
+        normal = jacobian.T @ jacobian
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)),
+                               -jacobian.T @ (value - gain_db))
+        trial, trial_jacobian = model(parameters + step)
+        trial_cost = float(np.sum((trial - gain_db) ** 2))
+        if trial_cost < cost:
+            parameters, value, jacobian = parameters + step, trial, trial_jacobian
+            converged = cost - trial_cost < 1e-14 * max(cost, 1e-30) or np.max(np.abs(step)) < 1e-10
+            cost = trial_cost
+            damping = max(damping / 10, 1e-12)
+            if converged:
+                break
+        else:
+            damping *= 10
+            if damping > 1e12:
+                break
+    else:
+        raise TrimError(f"second-order fit did not settle in {FIT_ITERATIONS} iterations")
+
+    residue = math.sqrt(cost / len(gain_db))
+    if residue > FIT_RESIDUE_DB:
+        raise TrimError(f"second-order fit leaves {residue:.3f} dB rms, more than "
+                        f"{FIT_RESIDUE_DB} dB, so the response is not second order")
+    return 10 ** (parameters[0] / 20), math.exp(parameters[1]), math.exp(parameters[2]), residue
+
+
+def quality_factor(frequency, real, imaginary, band=FIT_BAND):
+    """Q and f0 of a second-order low-pass, fitted to its magnitude."""
     response = np.asarray(real, dtype=float) + 1j * np.asarray(imaginary, dtype=float)
     frequency, response = checked_sweep(frequency, response, "response")
-    if abs(response[0]) == 0:
-        raise TrimError("AC response is zero at the first frequency")
-
-    # an inverting output starts near 180 deg, so turn it round first
-    if response[0].real < 0:
-        response = -response
-    phase = np.degrees(np.unwrap(np.angle(response)))
-    past = np.nonzero(phase <= -90)[0]
-    if len(past) == 0 or past[0] == 0:
-        raise TrimError(f"phase never falls through -90 deg up to {frequency[-1]:.4g} Hz")
-    index = past[0]
-
-    share = (-90 - phase[index - 1]) / (phase[index] - phase[index - 1])
-    x0, x1 = math.log10(frequency[index - 1]), math.log10(frequency[index])
-    magnitude = np.log(np.abs(response))
-    at_w0 = math.exp(magnitude[index - 1] + share * (magnitude[index] - magnitude[index - 1]))
-    return at_w0 / abs(response[0]), 10 ** (x0 + share * (x1 - x0))
+    if np.any(np.abs(response) == 0):
+        raise TrimError("AC response is zero at some frequency")
+    gain, natural, quality, residue = second_order_fit(frequency, 20 * np.log10(np.abs(response)), band)
+    log(f"trim: second-order fit Q {quality:.4f}, f0 {natural / 1e6:.4f} MHz, "
+        f"gain {gain:.5f}, residue {residue:.4f} dB rms")
+    return quality, natural

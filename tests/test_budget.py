@@ -246,11 +246,10 @@ def test_design_read_from_netlists():
     assert design.source_ohm == 200
     passives = design.passives(kit_values.Kit(), temperature=27)
     print(f"typical passives at 27 C: {passives}")
-    # the filter's comments: every resistor 14.55 kohm (Rin with the 200 ohm source), RQ 12 % below
-    # R x 0.707 for the Q lift of the op-amps
-    assert passives.r12 == pytest.approx(14.55e3, rel=1e-3)
-    assert passives.rin == pytest.approx(14.55e3, rel=1e-3)
-    assert passives.rq == pytest.approx(14.55e3 * 0.7071 * 0.881, rel=2e-3)
+    # the filter's comments: every resistor 15.7 kohm (Rin with the 200 ohm source), RQ at 0.66 R
+    assert passives.r12 == pytest.approx(15.7e3, rel=5e-3)
+    assert passives.rin == pytest.approx(passives.r12, rel=1e-3)
+    assert passives.rq == pytest.approx(0.66 * passives.r12, rel=5e-3)
     assert passives.c1 == pytest.approx(trim.capacitance_pf(trim.DEFAULT_CODE) * 1e-12, rel=2e-3, abs=0)
 
 

@@ -91,11 +91,15 @@ def biquad(frequency, natural, quality, gain=1.0):
 
 
 @pytest.mark.parametrize("quality", [0.5, 1 / math.sqrt(2), 0.74, 1.307])
-def test_quality_factor_of_known_biquads(quality):
+@pytest.mark.parametrize("delay_deg", [0.0, 3.0])
+@pytest.mark.parametrize("gain", [1.0, 1.015])
+def test_quality_factor_of_known_biquads(quality, delay_deg, gain):
+    # op-amp excess phase of a few degrees at f0 must not move a magnitude fit
     frequency = np.logspace(4, 7, 301)
-    response = biquad(frequency, 1.05e6, quality)
+    delay = np.exp(-1j * np.radians(delay_deg) * frequency / 1.05e6)
+    response = biquad(frequency, 1.05e6, quality, gain) * delay
     found, natural = trim.quality_factor(frequency, response.real, response.imag)
-    print(f"Q {quality:.4f}, found {found:.4f} at {natural:.6g} Hz")
+    print(f"Q {quality:.4f}, delay {delay_deg} deg, gain {gain}: found {found:.5f} at {natural:.6g} Hz")
     assert found == pytest.approx(quality, rel=2e-3)
     assert natural == pytest.approx(1.05e6, rel=2e-3)
 
@@ -108,12 +112,34 @@ def test_quality_factor_of_inverting_output():
     assert found == pytest.approx(0.74, rel=2e-3)
 
 
+def test_second_order_fit_returns_gain_and_corner():
+    frequency = np.logspace(4, 7, 301)
+    gain_db = 20 * np.log10(np.abs(biquad(frequency, 0.95e6, 0.668, gain=2.0)))
+    gain, natural, quality, residue = trim.second_order_fit(frequency, gain_db)
+    assert gain == pytest.approx(2.0, rel=1e-4)
+    assert natural == pytest.approx(0.95e6, rel=1e-4)
+    assert quality == pytest.approx(0.668, rel=1e-4)
+    assert residue < 1e-6
+
+
 def test_quality_factor_refuses_bad_input():
-    frequency = np.logspace(4, 5, 50)
+    short = np.logspace(4, 5, 50)
+    response = biquad(short, 1e6, 0.707)
+    with pytest.raises(TrimError, match="does not cover"):
+        trim.quality_factor(short, response.real, response.imag)
+    frequency = np.logspace(4, 7, 301)
     response = biquad(frequency, 1e6, 0.707)
-    with pytest.raises(TrimError, match="never falls"):
-        trim.quality_factor(frequency, response.real, response.imag)
     with pytest.raises(TrimError, match="NaN"):
-        trim.quality_factor(frequency, np.full(50, np.nan), response.imag)
+        trim.quality_factor(frequency, np.full(301, np.nan), response.imag)
     with pytest.raises(TrimError, match="equal-length"):
         trim.quality_factor(frequency[:10], response.real, response.imag)
+    with pytest.raises(TrimError, match="rising"):
+        trim.quality_factor(frequency[::-1], response.real, response.imag)
+
+
+def test_quality_factor_refuses_a_fourth_order_response():
+    # a response that is not second order leaves a residue, which must not pass as a Q
+    frequency = np.logspace(4, 7, 301)
+    response = biquad(frequency, 1e6, 0.541) * biquad(frequency, 1e6, 1.307)
+    with pytest.raises(TrimError, match="not second order"):
+        trim.quality_factor(frequency, response.real, response.imag)
