@@ -49,6 +49,32 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 - 2026-12-25, layout, Magic's MIM rules: capm.11 wants 1.34 um from a MIM capacitor to any other metal3, and a metal3 strap that joins two MIM plates is flagged, so each unit has its own strap and units sit 8.1 um or more apart. Magic extracts a poly resistor's length as drawn, so the schematic's lengths are the drawn body lengths.
 - 2026-12-25, layout, Magic drops the rpm implant of a poly resistor cell that was already written in the same session, which the aux scripts do before the top cell. Fix: the top script extracts the hierarchy once before it writes the GDS, which clears that state.
 
+## Q in magnitude and the 5.73 um resistors
+
+q_trimmed, cascade_q_a and cascade_q_b used to take the gain at the -90 deg point over the passband gain, which is Q only for a pure second-order response. The two op-amps add about 3 deg of excess phase near 1 MHz, which puts that point about 4 % below w0, where the gain stands about 4 % above Q. Q is now read by a least-squares fit of the magnitude in dB from 10 kHz to 3 MHz to H0 / (1 - x^2 + j x / Q) with x = f / f0 and H0, f0 and Q free (estra/trim.py, second_order_fit). A fit that leaves more than 0.05 dB rms is refused, because the response is then not second order, and the trimmed filter leaves 0.004 dB at tt. The -3 dB frequency of a true Butterworth is f0 itself, 6 % above that of the Q = 0.668 response that the filter had, so every resistor was lengthened with RQ.
+
+Every filter resistor is 5.73 um wide, the kit's widest drawn width, for the I/Q pair's gain matching. Each length is solved from the kit's res_high_po model at that width (estra/kit_values.py), head included, and lies between 140 and 321 um.
+
+Figures from `signoff sim signoff/estra.toml trim --corner CORNER -j 1` and `... cascade_ac ...`, at 27 C after the trim procedure, with the extracted op-amps and the bank's off units parked on vdd:
+
+| design | corner | code | -3 dB after trim | Q (fit) |
+|---|---|---|---|---|
+| 2.85 um resistors, R 14.55 kohm, RQ 9.08 kohm (commit cbe0e73) | tt | 6 | not kept | 0.6672 |
+| | slow_cold | 0 | not kept | 0.6767 |
+| | fast_hot | 14 | not kept | 0.6615 |
+| 5.73 um, R 15.68 kohm, RQ 10.34 kohm (commit 0636a4e) | tt | 5 | +1.75 % | 0.7067 |
+| | slow_cold | 0 | +1.31 % | 0.7143 |
+| | fast_hot | 13 | +0.88 % | 0.7000 |
+
+| cascade (commit 0636a4e) | corner | code | -3 dB after trim | Q of section A (fit) | Q of section B (fit) |
+|---|---|---|---|---|---|
+| RQ_A 8.02 kohm, RQ_B 18.25 kohm | slow_cold | 0 | +1.38 % | 0.5467 | 1.3268 |
+| | fast_hot | 13 | +0.51 % | 0.5372 | 1.2847 |
+
+- 2026-12-25, q_trimmed by the magnitude fit, attempt 1 (trim bench at the three corners on commit cbe0e73 with the fit in place): Q 0.6672 (tt), 0.6767 (slow_cold) and 0.6615 (fast_hot), 5.6 %, 4.3 % and 6.5 % under 0.707, where the -90 deg reading had given 0.17 % at tt. Cause: RQ had been centred on the -90 deg reading. Next: RQ up by 0.707 over the geometric mean of the slow_cold and fast_hot Q (1.057), and every resistor up 6.0 %, the rise of f3dB / f0 from Q = 0.669 to 0.707.
+- 2026-12-25, q_trimmed and f3db_trimmed, attempt 2 (trim bench at the three corners, 5.73 um resistors, R 15.44 kohm, RQ 10.17 kohm, working tree on commit cbe0e73): Q 0.7043 (tt), 0.7142 (slow_cold) and 0.6983 (fast_hot), met, but slow_cold landed +2.72 % at code 0, 0.28 % inside the row, because code 1 is a 5.3 % step down there. Fix: every resistor 1.5 % longer, so code 0 lands near +1.3 % at slow_cold and fast_hot needs code 13 of 15, and RQ 0.13 % longer for the centre. The default code then reads -2.47 % at tt.
+- 2026-12-25, cascade_q_b, attempt 1 (cascade_ac at slow_cold and fast_hot, RQ_A and RQ_B scaled by the biquad's factors, working tree on commit cbe0e73): section B read 1.3678 (+4.69 %) at slow_cold and 1.3186 at fast_hot, section A 0.5350 and 0.5251. Cause: the fitted lift of each section differs from the biquad's. Fix: each section's RQ by its own centring factor (A 1.021, B 0.973), as in the table above.
+
 ## Fourth-order cascade
 
 design/estra_lpf4.spice places two biquad sections in series, section A (Q 0.541) on the input and section B (Q 1.307) behind it, so that B's peaking never lands on a node that A has already brought to full scale. One code drives all eight banks. Each section takes its own RQ length through the biquad's parameter lq, and section B takes Rin at the full R (lin = 126.46 um), because A's op-amp drives it without a source resistance. The cascade's benches use benches/cascade_fixture.spice, which repeats the biquad fixture's source, load, bias and reference with one code (trim) and two 10 uA bias sources.
