@@ -4,8 +4,6 @@ import argparse
 import math
 import sys
 
-import numpy as np
-
 from estra.ngspice import OutputError, log, read_table, run_file
 from estra.spectrum import SpectrumError, harmonics
 
@@ -48,7 +46,7 @@ def levels(time, signal, low=LOW_HZ, high=HIGH_HZ, periods=PERIODS, full_scale=F
 
     # refuse a record that does not hold both blockers
     for name in ("low", "high"):
-        if not np.isfinite(amplitudes[name]) or dbfs(amplitudes[name], full_scale) < TONE_FLOOR_DBFS:
+        if not amplitudes[name] > 0 or dbfs(amplitudes[name], full_scale) < TONE_FLOOR_DBFS:
             raise SpectrumError(f"{name} tone at {amplitudes[name]:.3g} V, below {TONE_FLOOR_DBFS} dBFS at the output")
     if not amplitudes["product"] > 0:
         raise SpectrumError("product reads exactly zero, so the record holds no computed signal")

@@ -95,6 +95,8 @@ def test_record_without_blockers_fails():
         blocker.levels(time, record(time, -90.0, -16.0, -58.0))
     with pytest.raises(SpectrumError, match="high tone"):
         blocker.levels(time, np.zeros_like(time) + 0.9 + record(time, -7.8, -120.0, -120.0))
+    with pytest.raises(SpectrumError, match="low tone"):
+        blocker.levels(time, np.full_like(time, 0.9))
 
 
 def test_tones_off_the_grid_fail():
