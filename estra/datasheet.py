@@ -58,6 +58,7 @@ LABELS = {
     "iq_image_rejection": "I/Q: image rejection from the two",
     "iq_crosstalk": "I/Q: crosstalk from a full-scale 500 kHz tone in I to Q",
     "iq_supply_power": "I/Q: supply power, both channels",
+    "blocker_im3": "product of blockers at 1.5 and 2.5 MHz, at 0.5 MHz",
 }
 
 
