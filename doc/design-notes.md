@@ -210,3 +210,49 @@ Widening the filter resistors from 1 um to 2.85 um at the same resistance cuts t
 - 2026-12-25, iq_gain_match at slow_cold, the mechanism. The 15 off units of that bank (about 0.45 pF each with the parasitic) in series with the forward-biased junctions form a doublet near 12 kHz across the p side of Q's second integrator. In the AC sweep the bank's unit node follows tp below the corner, and (v(n3) - v(tp)) / (v(outp_q) - v(tp)) reads 0.0008 at 10 Hz, 0.62 at +50 deg at 10 kHz and 0.96 at 100 kHz, where every other bank reads 0.968 at every frequency. Above the corner the branch is a 1.9 Mohm loss across one side of C2, which lowers Q's passband gain by about R21 x R12 x G / (2 x RQ) = 0.6 %, or 0.054 dB, against the 0.056 dB that the fallback adds at 100 kHz over the converged operating point below. The I against Q phase peaks at 0.187 deg at 10 kHz on the step. What is shown is the junction state, the doublet and its size. Why gmin and source stepping fail on this sample is not shown: a nodeset of the 32 unit nodes alone at 0.9 V and `.option rshunt=1e12` both still fell back to the transient (rshunt left the node at 0.305 V).
 - 2026-12-25, iq_gain_match at slow_cold, sample 8 on a converged operating point. Newton from a nodeset of every node of the fallback's state, with the 32 unit nodes moved to their summing node, converges with no stepping and moves none of the op-amp nodes by more than 0.19 mV. Sample 8 then reads -0.0009 dB at 100 kHz, +0.0212 dB at 500 kHz and +0.0522 dB at 1 MHz (0.198 deg largest phase), and the channels agree within 0.002 dB from DC to 10 kHz. tt reads -0.0009, +0.0211 and +0.0481 dB on the same seed. With mismatch in the four op-amps alone (bias blocks, resistors and banks off), the fallback gives +0.0563 dB at 100 kHz and +0.0650 dB at 1 MHz and a converged operating point gives +0.0007 and +0.0276 dB. The four one-op-amp copies, each converged by gmin stepping, sum to +0.0007 and +0.0277 dB. The op-amps' mismatch therefore adds linearly. What did not add was the solver's path, because one op-amp's mismatch lets gmin stepping converge and the four together do not.
 - 2026-12-25, iq_gain_match at slow_cold, fix and next step. The figure of attempt 1 was read on an operating point that is not a DC solution, so the fix belongs in the bench and not in a block. iq_ac should refuse an AC sweep after the transient fallback ("Transient op" in its log), or solve again by Newton from a nodeset of the fallback's state with the unit nodes at their summing node, as the scratch deck did. The stability and cascade benches, which already fall back at slow_cold, should be checked the same way. That change would move sample 8 at slow_cold from 0.0900 to 0.0522 dB, which still misses 0.05 dB by 0.002 dB, so the row stays missed at slow_cold. In silicon the forward junction pulls the unit node up toward the summing node, so its resistance grows about as the time since power-up, and by the diode law the loss should fall below 0.001 dB within about 1 ms at -40 C. That estimate was not simulated. A design guard, a device that parks each off unit node at vcm or a switch body on vss, would also remove the state, but it loads the outputs or adds body effect to the on switches and needs the layout redrawn. Next step: the bench change in its own issue, then iq_ac and `make iq-sources` at slow_cold on converged operating points, to split the remaining 0.052 dB between the filter resistors and the op-amps.
+
+## Out-of-band blocker
+
+Two blockers at 1.5 MHz and 2.5 MHz, each 0.6 V differential peak at the source (the drive that gives full scale in band), put their third-order product 2 x 1.5 - 2.5 = 0.5 MHz in the passband. benches/blocker.sp drives the biquad at the default code with the usual fixture. The 1.5 MHz blocker is the fixture's own source, and the 2.5 MHz blocker enters as a current of vamp/2 over 200 ohm into each input, which is the Norton form of a second source in series behind the fixture's 200 ohm. The fixture is therefore unchanged, and no other bench's netlist changes. A scratch copy with the second blocker as a series voltage source behind the 200 ohm instead read every output point within 0.1 nV of the bench at tt. `python3 -m estra.blocker` reads the output by FFT over the last two 2 us periods, in which both blockers and every product repeat, and prints the product as im3_dbfs and both blockers at the output, all against a full-scale in-band sine of 0.6 V differential peak.
+
+The record is 10 us at a 4 ns maximum step, the last 4 us analysed. In 24 us records at a 2 ns step (40 us at tt), the product read after 6 us equals the one after 20 us within 0.001 dB at tt, slow_cold and fast_hot, while after 2 us slow_cold still reads -61.06 against -60.76 dBFS. A 2 ns step reads the same as 4 ns within 0.001 dB at all three corners, and 1 ns the same as 2 ns at tt.
+
+### Figures
+
+`signoff sim signoff/estra.toml blocker --corner CORNER -j 1` on commit fc740e4, extracted op-amps, default code, one core a run:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| blocker_im3, product at 0.5 MHz (stretch, -66 dBFS max) | -58.00 dBFS | -60.76 dBFS | -55.50 dBFS |
+| 1.5 MHz blocker at the output | -7.56 dBFS | -10.63 dBFS | -4.52 dBFS |
+| 2.5 MHz blocker at the output | -15.42 dBFS | -18.93 dBFS | -11.50 dBFS |
+| bench time | 61 s | 60 s | 59 s |
+
+The row misses at every corner. fast_hot is the worst, because the default code puts that corner's -3 dB frequency 30 % high, so both blockers come out 3 to 4 dB larger than at tt, and 1 to 2 dB larger on OTA1's output. The bench's minutes is 2, twice its slow_cold time.
+
+### The stage that sets the product
+
+Scratch decks (build/blocker, not committed) were made from the bench's own deck at tt and fast_hot on the design of commit fc740e4, with one change each, probes on both summing nodes and OTA1's output, and the bench's step and record. The model runs take the Verilog-A op-amp with the parameters that the model bench reads at that corner (`signoff sim signoff/estra.toml model --corner CORNER -j 1`), either linear (k3 = 0 and a 100 V output limit) or as fitted (k3 = -907 /V2 at tt).
+
+| run | product at the output, tt | fast_hot |
+|---|---|---|
+| bench as it stands | -58.00 dBFS | -55.50 dBFS |
+| OTA1 linear model, OTA2 transistors | -79.89 dBFS | -72.12 dBFS |
+| OTA2 linear model, OTA1 transistors | -58.49 dBFS | -56.35 dBFS |
+| both linear models (the resistors, banks and bias alone) | -139.1 dBFS | not run |
+| OTA1 fitted model, OTA2 transistors | -47.22 dBFS | not run |
+| blockers 3 dB lower (0.424 V each) | -67.64 dBFS | not run |
+| blockers 6 dB lower (0.3 V each) | -76.96 dBFS | -74.51 dBFS |
+| OTA1's output stage at twice its width and current | -59.44 dBFS | -57.25 dBFS |
+| OTA1 with three of its four Miller units a side | -64.72 dBFS | -61.85 dBFS |
+
+OTA1 sets the product. With OTA1 linear the product falls by 22 dB at tt and 17 dB at fast_hot, with OTA2 linear by 0.5 and 0.9 dB, and the passives with both op-amps linear are clean to -139 dBFS. The product falls 3.2 dB for each dB of blocker level, so it is third order.
+
+Within OTA1 it is the first stage, not the output stage. At tt OTA1's output carries the blockers at -4.6 and -8.0 dBFS, and its finite gain at 1.5 and 2.5 MHz leaves 19.4 and 21.7 mV differential peak (-29.8 and -28.8 dBFS) on its summing nodes, where the product reads -69.0 dBFS. OTA2's summing nodes carry -33.4 and -36.8 dBFS, with the product at -82.6 dBFS. Doubling OTA1's output stage moves the product by 1.4 dB at tt and 1.8 dB at fast_hot. One Miller unit less a side raises OTA1's gain-bandwidth by about a third, which lowers the blockers on its summing nodes by 2.3 to 2.5 dB and the product by 6.7 dB at tt and 6.4 dB at fast_hot, close to three times as much. That run also lowers the first stage's signal current, which the Miller capacitor sets, so it does not separate the input pair from the regulated cascodes above it. The pair is the likely part, because it runs near weak inversion for its noise (see Op-amp core), where its linear range is only a few thermal voltages.
+
+The fitted model reads 11 dB above the transistors, because its cubic term is fitted to the block's HD3 at 100 kHz and 1.2 Vpp, where the input swing is small, so it does not predict this product.
+
+To meet -66 dBFS at fast_hot, OTA1's part of the product (-56.35 dBFS with OTA2 linear) must fall by about 14 dB, because OTA2's part (-72.12 dBFS with OTA1 linear) adds to it partly in phase (-55.50 dBFS together). By the three-to-one slope above, that needs about 5 dB less blocker on OTA1's summing nodes, or roughly 1.7 times OTA1's gain-bandwidth at 1.5 to 2.5 MHz. That was not simulated. A smaller Miller capacitor alone moves the crossover toward the second pole and costs phase margin (the Miller-capacitor fault under Planted faults reads 18.9 deg at tt), so the gain-bandwidth would have to come from more input transconductance at the same capacitor. A degenerated input pair would linearise the pair instead, at a cost in input noise (6.9 nV/rtHz against the 8 nV/rtHz budget, see Op-amp core).
+
+- 2026-12-25, blocker_im3 (stretch, -66 dBFS max): -58.00 dBFS at tt, -60.76 at slow_cold and -55.50 at fast_hot (blocker bench, commit fc740e4). Cause: OTA1's first stage, most likely its input pair, on the 19 to 22 mV of each blocker that OTA1's gain at 1.5 and 2.5 MHz leaves on its summing nodes. Next step: more gain-bandwidth in OTA1 from the input transconductance, or a degenerated input pair, checked against the noise and phase margin rows. The design was not changed, so the row stays a stretch miss.
+- 2026-12-25, first blocker deck: a 40 us record at a 2 ns step took 9 minutes at tt. Fix: 10 us at 4 ns, since the product settles within 6 us and the coarser step reads the same within 0.001 dB, about 1 minute a corner.
