@@ -12,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-4
 
-* ten periods, the last five analysed
+* ten periods, 50 us to settle and the last five analysed
 * The third harmonic still falls by about 30 % every 10 us after the tone starts, so the window
 * starts at 50 us as in the biquad's bench. A 50 ns step reads the same HD3 as 20 ns within 0.01 dB.
 tran 10n 100u 0 50n

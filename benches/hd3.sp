@@ -11,7 +11,7 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-4
 
-* ten periods, the last five analysed
+* ten periods, 50 us to settle and the last five analysed
 tran 2n 100u 0 5n
 let vout = v(outp)-v(outn)
 let vin = v(srcp)-v(srcn)
