@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -42,6 +43,12 @@ pregn2    aux    single  xauxn   pcas2       gates
 
 SWEEP = "dec 20 1 10g"
 GROUPS = {"diff": "pm_diff_deg", "cm": "pm_cm_deg", "aux": "pm_aux_deg"}
+
+# every loop at the default code, the loops that the bank moves at both end codes
+CODES = [6, 0, 15]
+MOVED = ["diff", "cm"]
+DEFAULT_CODE = 6
+TRIM_SOURCES = [f"vt{bank}_{bit}" for bank in (1, 2) for bit in range(4)]
 
 
 GATES = "gates"
@@ -101,6 +108,60 @@ def build(netlist, entry, instance, top="estra_lpf"):
     return loopgain.pair_loop(netlist, label, instance, entry.nets, loads, entry.mode, top)
 
 
+def schedule(entries, instances, codes, moved):
+    """Group of every (loop, code) pair to break: every loop at the first code, the moved groups at the rest."""
+    for group in moved:
+        if group not in GROUPS:
+            raise LoopError(f"unknown group '{group}' among the moved groups")
+    plan = {}
+    for instance in instances:
+        for entry in entries:
+            for index, code in enumerate(codes):
+                if index == 0 or entry.group in moved:
+                    plan[(loop_label(entry, instance), code)] = entry.group
+    return plan
+
+
+def lowest(plan, measured, group, code=None):
+    """Worst (loop, code) pair of a group and its margin, or None when a planned pair is missing or has no margin."""
+    keys = [key for key, key_group in plan.items()
+            if key_group == group and (code is None or key[1] == code)]
+    return loopgain.worst({key: measured.get(key) for key in keys})
+
+
+def suffix(code):
+    return "" if code in (None, DEFAULT_CODE) else f"_code{code}"
+
+
+def read_code(text):
+    """Codes of both banks from the printed DC values of the fixture's trim pin sources."""
+    codes = []
+    for bank in (1, 2):
+        code = 0
+        for bit in range(4):
+            source = f"vt{bank}_{bit}"
+            found = re.findall(rf"^\s*@{source}\[dc\]\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+            if len(found) != 1:
+                raise LoopError(f"trim pin {source}: {len(found)} printed values, expected 1")
+            try:
+                level = float(found[0])
+            except ValueError:
+                raise LoopError(f"trim pin {source}: '{found[0]}' is not a number") from None
+            if abs(level) < 1e-9:
+                continue
+            if not 1.0 < level < 2.5:
+                raise LoopError(f"trim pin {source} at {level:g} V, neither low nor high")
+            code += 1 << bit
+        codes.append(code)
+    return tuple(codes)
+
+
+def code_lines(code, first):
+    """Control lines that set both banks to a code and print the pins back."""
+    lines = [] if first else [f"alterparam trim1={code}", f"alterparam trim2={code}", "reset"]
+    return lines + [f"print {' '.join(f'@{source}[dc]' for source in TRIM_SOURCES)}"]
+
+
 def main():
     parser = argparse.ArgumentParser(description="loop gain and margins of every op-amp loop")
     parser.add_argument("--loops", help="file holding a loop table in place of the built-in one")
@@ -111,12 +172,32 @@ def main():
     parser.add_argument("--fixture", help="bench fixture in place of benches/fixture.spice")
     parser.add_argument("--params", help="comma-separated name=value pairs for the fixture's .param line")
     parser.add_argument("--options", help="comma-separated ngspice options for the deck's .option line")
+    parser.add_argument("--codes", help="comma-separated codes of both banks of the biquad's fixture, the "
+                        "first with every loop and the rest with the moved groups (default "
+                        f"{','.join(map(str, CODES))}, or the fixture's own code with --fixture or --params)")
+    parser.add_argument("--moved", default=",".join(MOVED),
+                        help="comma-separated groups broken again at every code after the first")
     args = parser.parse_args()
     instances = [name for name in args.instances.split(",") if name]
+    moved = [name for name in args.moved.split(",") if name]
+
+    # a fixture of its own sets its own code parameters
+    if args.codes and (args.fixture or args.params):
+        raise LoopError("--codes sets trim1 and trim2 of the biquad's fixture, so it takes no --fixture or --params")
+    if args.fixture or args.params:
+        codes = [None]
+    else:
+        try:
+            codes = [int(code) for code in (args.codes or ",".join(map(str, CODES))).split(",")]
+        except ValueError:
+            raise LoopError(f"--codes '{args.codes}' is not a list of integers") from None
+        if len(set(codes)) != len(codes) or any(not 0 <= code <= 15 for code in codes):
+            raise LoopError(f"codes {codes} must be distinct and within 0 to 15")
 
     setup = bench.Setup()
     log(f"stability: corner {setup.corner}, run folder {setup.folder}")
     entries = read_table(Path(args.loops).read_text() if args.loops else LOOPS)
+    plan = schedule(entries, instances, codes, moved)
 
     # break every loop at once, since an idle probe is transparent
     designs = [setup.top]
@@ -127,23 +208,19 @@ def main():
             raise bench.BenchError(f"{path} missing")
     source = "\n".join([setup.netlist.read_text()] + [path.read_text() for path in designs])
     netlist = loopgain.Netlist(source, "cells and top level", setup.root)
-    loops, failed = [], {}
+    loops = []
     for instance in instances:
         for entry in entries:
             try:
                 loop = build(netlist, entry, instance, args.top)
             except (LoopError, NetlistError) as error:
                 log(f"stability: {error}")
-                failed[loop_label(entry, instance)] = entry.group
                 continue
             loop.group = entry.group
             loops.append(loop)
             log(f"stability: loop {loop.name} broken with {len(loop.probes)} probe(s) "
                 f"on {sum(len(probe.loads) for probe in loop.probes)} load terminal(s)")
 
-    control = ["alter @vsrcp[acmag]=0", "alter @vsrcn[acmag]=0"]
-    for loop in loops:
-        control += loopgain.control_lines(loop, SWEEP, f"loop_{loop.name}")
     netlist_path = setup.folder / "stability_netlist.spice"
     netlist_path.write_text(netlist.text())
     options = {}
@@ -151,45 +228,70 @@ def main():
         options["fixture"] = setup.root / args.fixture
     if args.params:
         options["params"] = ".param " + " ".join(args.params.split(","))
+    elif codes != [None]:
+        options["params"] = f".param trim1={codes[0]} trim2={codes[0]} vamp=0 ftone=100k"
     if args.options:
         options["extra"] = [".option " + " ".join(args.options.split(","))]
-    deck = setup.deck("stability.sp", "* ESTRA loop stability", [f".include {netlist_path}"],
-                      control=control, **options)
-    outputs = [f"loop_{loop.name}_{run}.txt" for loop in loops for run in "vi"]
-    log(f"stability: {len(loops)} loops, {2 * len(loops)} AC runs in one ngspice process")
-    ngspice.run_batch(deck, setup.folder, outputs)
+    deck = setup.deck("stability.sp", "* ESTRA loop stability", [f".include {netlist_path}"], **options)
 
-    results = {group: {} for group in GROUPS}
-    for name, group in failed.items():
-        results[group][name] = None
-    for loop in loops:
-        voltage = ngspice.read_table(setup.folder / f"loop_{loop.name}_v.txt")
-        current = ngspice.read_table(setup.folder / f"loop_{loop.name}_i.txt")
-        try:
-            margin = loopgain.margins(*loopgain.return_ratio(loop, voltage, current))
-        except LoopError as error:
-            log(f"stability: loop {loop.name}: {error}")
-            results[loop.group][loop.name] = None
-            continue
-        results[loop.group][loop.name] = margin
-        if margin.inverted:
-            log(f"stability: loop {loop.name} starts near -180 deg, another loop runs around its break")
-        bench.figure(f"gain_{loop.name}_db", margin.gain_db)
-        if margin.crosses:
-            log(f"stability: loop {loop.name} crosses 0 dB at {margin.unity_hz / 1e6:.3f} MHz")
-            bench.figure(f"pm_{loop.name}_deg", margin.phase_margin)
-        else:
-            log(f"stability: loop {loop.name} never crosses 0 dB in the sweep, so it has no margin")
+    # one ngspice process, the code set by alterparam and reset between codes
+    # Each loop is a step of its own, so the session's guard times one loop's two sweeps and
+    # not a whole code's, which took over 900 s at fast_hot.
+    measured = {}
+    with ngspice.Session(deck, setup.folder) as session:
+        for index, code in enumerate(codes):
+            at_code = [loop for loop in loops if (loop.name, code) in plan]
+            where = "at the fixture's code" if code is None else f"at code {code}"
+            log(f"stability: {len(at_code)} loops {where}, {2 * len(at_code)} AC runs")
+            control = [] if code is None else code_lines(code, index == 0)
+            text = session.run(control + ["alter @vsrcp[acmag]=0", "alter @vsrcn[acmag]=0"])
+            if code is not None and read_code(text) != (code, code):
+                raise LoopError(f"trim pins read codes {read_code(text)}, not {code}")
+            for loop in at_code:
+                name = f"loop_{loop.name}{suffix(code)}"
+                session.run(loopgain.control_lines(loop, SWEEP, name), [f"{name}_{run}.txt" for run in "vi"])
+                measured[(loop.name, code)] = measure(setup.folder, loop, code)
 
     # a group with a dead, missing or unmeasured loop prints nothing, so its row fails
+    if codes != [None]:
+        for code in codes:
+            for group, figure in GROUPS.items():
+                if group in moved or code == codes[0]:
+                    report(plan, measured, group, figure.replace("_deg", f"_code{code}_deg"), code)
     for group, figure in GROUPS.items():
-        lowest = loopgain.worst(results[group])
-        if lowest is None:
-            log(f"stability: {figure} withheld, group {group} has no loop or one without a margin")
-            continue
-        name, margin = lowest
-        log(f"stability: {figure} from loop {name}")
-        bench.figure(figure, margin.phase_margin)
+        report(plan, measured, group, figure)
+
+
+def measure(folder, loop, code):
+    """Margin of one loop at one code from its two injection runs, or None when it has none."""
+    name = f"{loop.name}{suffix(code)}"
+    voltage = ngspice.read_table(folder / f"loop_{name}_v.txt")
+    current = ngspice.read_table(folder / f"loop_{name}_i.txt")
+    try:
+        margin = loopgain.margins(*loopgain.return_ratio(loop, voltage, current))
+    except LoopError as error:
+        log(f"stability: loop {name}: {error}")
+        return None
+    if margin.inverted:
+        log(f"stability: loop {name} starts near -180 deg, another loop runs around its break")
+    bench.figure(f"gain_{name}_db", margin.gain_db)
+    if not margin.crosses:
+        log(f"stability: loop {name} never crosses 0 dB in the sweep, so it has no margin")
+        return margin
+    log(f"stability: loop {name} crosses 0 dB at {margin.unity_hz / 1e6:.3f} MHz")
+    bench.figure(f"pm_{name}_deg", margin.phase_margin)
+    return margin
+
+
+def report(plan, measured, group, figure, code=None):
+    found = lowest(plan, measured, group, code)
+    if found is None:
+        log(f"stability: {figure} withheld, group {group} has no loop or one without a margin")
+        return
+    (name, at), margin = found
+    where = "" if at is None else f" at code {at}"
+    log(f"stability: {figure} from loop {name}{where}")
+    bench.figure(figure, margin.phase_margin)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from test_loopgain import simulate
-from estra import loopgain
+from estra import loopgain, ngspice
 from estra.loopgain import LoopError
 
 
@@ -77,3 +77,130 @@ def test_break_without_loads_fails(case, line, message):
     entry = bench.read_table(line)[0]
     with pytest.raises(LoopError, match=message):
         bench.build(netlist, entry, "xtop.xamp", top="fbtop")
+
+
+# Codes
+
+def table_entries(bench):
+    return bench.read_table("diff diff dm . outp,outn outside\n"
+                            "cmfb cm single . cmfb gates\n"
+                            "auxp aux dm . gcn1,gcn2 gates")
+
+
+def test_schedule_breaks_every_loop_at_the_first_code_and_moved_groups_at_the_rest():
+    bench = load_bench()
+    plan = bench.schedule(table_entries(bench), ["xlpf.xota1", "xlpf.xota2"], [6, 0, 15], ["diff", "cm"])
+    print(f"plan {sorted(plan, key=str)}")
+    assert len(plan) == 2 * (3 + 2 + 2)
+    assert plan[("auxp_ota2", 6)] == "aux" and ("auxp_ota2", 0) not in plan and ("auxp_ota1", 15) not in plan
+    assert plan[("diff_ota1", 0)] == "diff" and plan[("cmfb_ota2", 15)] == "cm"
+
+
+def test_schedule_refuses_an_unknown_moved_group():
+    bench = load_bench()
+    with pytest.raises(LoopError, match="unknown group 'dif'"):
+        bench.schedule(table_entries(bench), ["xlpf.xota1"], [6, 0], ["dif"])
+
+
+def margin(degrees):
+    return loopgain.Margin(60.0, 10e6, degrees)
+
+
+def code_plan(bench):
+    return bench.schedule(table_entries(bench), ["xlpf.xota1", "xlpf.xota2"], [6, 0, 15], ["diff", "cm"])
+
+
+def full_results(plan, degrees=80.0):
+    return {key: margin(degrees + index) for index, key in enumerate(plan)}
+
+
+@pytest.mark.parametrize("low_code, high_code", [(0, 15), (15, 0), (6, 0), (0, 6)])
+def test_lowest_is_taken_over_every_code_in_either_order(low_code, high_code):
+    bench = load_bench()
+    plan = code_plan(bench)
+    measured = full_results(plan)
+    measured[("diff_ota2", low_code)] = margin(55.5)
+    measured[("diff_ota1", high_code)] = margin(57.25)
+    (key, found) = bench.lowest(plan, measured, "diff")
+    print(f"lowest diff {key} {found.phase_margin}")
+    assert key == ("diff_ota2", low_code) and found.phase_margin == 55.5
+
+    # each code alone picks its own worst
+    (key, found) = bench.lowest(plan, measured, "diff", high_code)
+    assert key == ("diff_ota1", high_code) and found.phase_margin == 57.25
+
+
+def test_lowest_keeps_the_auxiliary_group_to_its_code():
+    bench = load_bench()
+    plan = code_plan(bench)
+    measured = full_results(plan)
+    measured[("auxp_ota1", 0)] = margin(1.0)
+    (key, found) = bench.lowest(plan, measured, "aux")
+    assert key[1] == 6 and found.phase_margin > 50
+
+
+@pytest.mark.parametrize("missing", [("diff_ota1", 0), ("diff_ota2", 15), ("cmfb_ota1", 0)])
+def test_a_missing_loop_at_any_code_withholds_its_group(missing):
+    bench = load_bench()
+    plan = code_plan(bench)
+    measured = full_results(plan)
+    del measured[missing]
+    group = plan[missing]
+    assert bench.lowest(plan, measured, group) is None
+    assert bench.lowest(plan, measured, group, missing[1]) is None
+    other = 6 if missing[1] != 6 else 0
+    assert bench.lowest(plan, measured, group, other) is not None
+
+
+def test_a_loop_without_a_crossing_at_an_end_code_withholds_its_group():
+    bench = load_bench()
+    plan = code_plan(bench)
+    measured = full_results(plan)
+    measured[("cmfb_ota2", 15)] = loopgain.Margin(-3.0, None, None)
+    assert bench.lowest(plan, measured, "cm") is None
+    assert bench.lowest(plan, measured, "diff") is not None
+
+
+# Trim pins
+
+def pins(code_one, code_two, high=1.62):
+    lines = ["ngspice 12 -> print @vt1_0[dc] @vt1_1[dc]"]
+    for bank, code in ((1, code_one), (2, code_two)):
+        for bit in range(4):
+            level = high if code >> bit & 1 else 0.0
+            lines.append(f"@vt{bank}_{bit}[dc] = {level:e}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("codes", [(0, 0), (15, 15), (6, 6), (1, 8), (8, 1)])
+def test_trim_pins_read_back_their_code(codes):
+    assert load_bench().read_code(pins(*codes)) == codes
+
+
+@pytest.mark.parametrize("text, message", [
+    (pins(6, 6).replace("@vt2_3[dc] = 0.000000e+00\n", ""), "vt2_3: 0 printed"),
+    (pins(6, 6) + "@vt1_1[dc] = 1.62\n", "vt1_1: 2 printed"),
+    (pins(6, 6).replace("@vt1_1[dc] = 1.620000e+00", "@vt1_1[dc] = nan?"), "not a number"),
+    (pins(6, 6).replace("@vt1_1[dc] = 1.620000e+00", "@vt1_1[dc] = 9.000000e-01"), "neither low nor high"),
+    ("", "vt1_0: 0 printed"),
+])
+def test_garbled_trim_pins_fail(text, message):
+    with pytest.raises(LoopError, match=message):
+        load_bench().read_code(text)
+
+
+def test_alterparam_and_reset_move_the_fixture_pins(tmp_path, needs_ngspice):
+    bench = load_bench()
+    pin_lines = [line for line in (ROOT / "benches" / "fixture.spice").read_text().splitlines()
+                 if line.startswith("vt")]
+    assert len(pin_lines) == 8
+    folder = ngspice.prepare_folder(tmp_path)
+    deck = folder / "pins.sp"
+    deck.write_text("* trim pins\n.param vdd=1.8 trim1=6 trim2=6\n" + "\n".join(pin_lines) + "\n"
+                    + "\n".join(f"r{index} trim{1 + index // 4}_{index % 4} 0 1k" for index in range(8))
+                    + "\n.end\n")
+    with ngspice.Session(deck, folder) as session:
+        for index, code in enumerate([6, 9, 0, 15]):
+            read = bench.read_code(session.run(bench.code_lines(code, index == 0)))
+            print(f"code {code} read {read}")
+            assert read == (code, code)
