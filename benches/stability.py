@@ -44,7 +44,10 @@ pregn2    aux    single  xauxn   pcas2       gates
 SWEEP = "dec 20 1 10g"
 GROUPS = {"diff": "pm_diff_deg", "cm": "pm_cm_deg", "aux": "pm_aux_deg"}
 
-# every loop at the default code, the loops that the bank moves at both end codes
+# codes of both banks
+# Every loop is broken at the default code, and the differential and common-mode loops again at
+# both end codes. With every loop broken at 0 and 15 at fast_hot, no auxiliary loop moved by more
+# than 0.45 deg from code 6, against 1.7 to 8.8 deg for the other two groups.
 CODES = [6, 0, 15]
 MOVED = ["diff", "cm"]
 DEFAULT_CODE = 6
