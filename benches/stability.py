@@ -126,7 +126,7 @@ def schedule(entries, instances, codes, moved):
 
 
 def lowest(plan, measured, group, code=None):
-    """Worst (loop, code) pair of a group and its margin, or None when a planned pair is missing or has no margin."""
+    """Worst (loop, code) pair of a group and its margin, or None if a planned pair lacks a margin."""
     keys = [key for key, key_group in plan.items()
             if key_group == group and (code is None or key[1] == code)]
     return loopgain.worst({key: measured.get(key) for key in keys})
@@ -186,7 +186,8 @@ def main():
 
     # a fixture of its own sets its own code parameters
     if args.codes and (args.fixture or args.params):
-        raise LoopError("--codes sets trim1 and trim2 of the biquad's fixture, so it takes no --fixture or --params")
+        raise LoopError("--codes sets trim1 and trim2 of the biquad's fixture, "
+                        "so it takes no --fixture or --params")
     if args.fixture or args.params:
         codes = [None]
     else:
@@ -248,8 +249,8 @@ def main():
             log(f"stability: {len(at_code)} loops {where}, {2 * len(at_code)} AC runs")
             control = [] if code is None else code_lines(code, index == 0)
             text = session.run(control + ["alter @vsrcp[acmag]=0", "alter @vsrcn[acmag]=0"])
-            if code is not None and read_code(text) != (code, code):
-                raise LoopError(f"trim pins read codes {read_code(text)}, not {code}")
+            if code is not None and (pins := read_code(text)) != (code, code):
+                raise LoopError(f"trim pins read codes {pins}, not {code}")
             for loop in at_code:
                 name = f"loop_{loop.name}{suffix(code)}"
                 session.run(loopgain.control_lines(loop, SWEEP, name), [f"{name}_{run}.txt" for run in "vi"])

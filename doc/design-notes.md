@@ -10,6 +10,29 @@ Each design failure met on the way is kept here with its cause and fix. Lines th
 - 2026-12-24, hd3 bench: with reltol = 1e-5 the operating point failed gmin and source stepping at tt and came only from ngspice's transient fallback. Fix: reltol = 1e-4, where true gmin stepping converges. HD3 at tt moved from -101.0 to -102.5 dBc, far below the -66 dBc limit, so the looser tolerance does not decide the row.
 - 2026-12-24, startup_dead bench: with only an initial condition of 0 V on the outputs, the filter recovered during the supply ramp and the bench never reached the dead state (outputs at 0.87 to 0.89 V before the input ramp). Fix: bench switches hold every op-amp output at 0 V until 31 us, after the input common mode has risen. With the op-amp's start-up pull-down removed in a scratch copy, the outputs then stay at 6 mV at slow_cold and the settle measurement fails, so the bench shows the case.
 
+### Stability at the bank's end codes
+
+Since commit cbe0e73 the bottom plate of every off bank unit is parked on vdd, so an off unit loads its op-amp's output with its capacitance, about 6 pF at code 0 and nothing extra at code 15, where every unit is in the feedback path. The stability bench therefore breaks every loop of both op-amps at the default code 6, and the differential and common-mode loops again at codes 0 and 15. All codes run in one ngspice process, with alterparam of trim1 and trim2 and a reset between codes, and the fixture's trim pins are printed back and checked at each code. pm_differential, pm_cmfb and pm_auxiliary judge the lowest margin over every code that was run, and the log names the loop and code that set it. Each group's figure is also printed per code (pm_diff_code0_deg, pm_cm_code15_deg and so on).
+
+The loops to repeat were chosen from a run at fast_hot with every loop broken at all three codes (the same bench with `--moved diff,cm,aux` in a scratch copy of the configuration, 1544 s). No auxiliary loop moved by more than 0.45 deg from code 6 (AuxP's differential loop in OTA2, 70.82 deg at code 6 and 70.37 deg at code 15), and the lowest auxiliary margin read 62.00 deg at all three codes. The differential loops moved by -1.9 to -3.2 deg at code 0 and +5.3 to +8.8 deg at code 15, and the common-mode loops by -1.7 and +2.7 deg. A fresh parse at code 0 (`--codes 0` in a scratch copy, tt) gives every differential and common-mode margin to the printed digit that the reset path gives.
+
+Margins in deg from `signoff sim signoff/estra.toml stability --corner CORNER -j 1 --out build/stab/RUN` (runs tt, sc and fh), on commit f32b53c at slow_cold and fast_hot and 5e17735 at tt, which differ by a comment. The differential and common-mode figures are set by OTA2 at every code and corner, and OTA1 reads 3.2 to 21.3 deg higher.
+
+| group | code | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| differential | 0 | 80.26 | 95.55 | 68.72 |
+| differential | 6 | 83.34 | 99.51 | 70.62 |
+| differential | 15 | 90.39 | 106.51 | 75.93 |
+| common mode | 0 | 88.44 | 99.32 | 79.25 |
+| common mode | 6 | 90.25 | 101.18 | 80.98 |
+| common mode | 15 | 93.08 | 104.15 | 83.65 |
+| auxiliary (AuxP common mode) | 6 | 61.08 | 61.21 | 62.00 |
+| bench time | | 521 s | 608 s | 753 s |
+
+Every row is met at every corner, and code 0 sets pm_differential and pm_cmfb at all three. The runs were made two at a time beside other work on the shared 8 cores, and none of their logs holds the transient fallback. The bench's minutes stays at 20, about twice the slow_cold time. At fast_hot the differential margin at code 6 (70.62 deg) lies 6.7 deg below the 77.3 deg of the sign-off run of commit a02b237, which came before the units were parked. The off units' 3.6 pF on each output at code 6 is the likely cause, and the earlier design was not rerun to confirm it.
+
+- 2026-12-25, stability bench with the end codes, first cut with one session step a code (`signoff sim signoff/estra.toml stability --corner fast_hot -j 1`): the 72 AC runs of code 6 took longer than the session's 900 s guard (10 to 15 s a run, each operating point by dynamic gmin stepping, on 8 loaded cores), and the bench stopped with "no answer after 900 s". Fix: each loop is a session step of its own, so the guard times one loop's two sweeps. fast_hot then took 753 s in all.
+
 ## Op-amp core
 
 - 2026-12-24, first sizing at tt: output common mode 55 mV above vcm. The fixed loads carried 41.5 uA against a 124 uA tail because the mirrors' output resistances differ, and the CMFB's transconductance is only about 0.19 mS per side. Fix: the split ratio between the fixed loads and the CMFB-steered devices was re-centred. Steering twice the current with L = 0.5 um split devices made the offset worse (0.920 V at tt, 0.949 V at slow_cold) and raised the slow_cold 1/f corner to 63 kHz, so it was reverted. The remaining +25 mV at slow_cold and -20 mV at fast_hot is open (the startup bench's vocm_v shows it).
@@ -105,6 +128,7 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 - 2026-12-25, cascade_q_a, cascade_q_b and cascade_stopband_2mhz, first cut (cascade_ac at tt, working tree on commit 1605fed): RQ set from the biquad's lift read as a fixed shift of 1/Q (l = 61.28 um for A, 132.91 um for B) gave Q 0.5587 for A (+3.23 %), 1.2088 for B (-7.48 %) and 21.90 dB at 2 MHz. Cause: the lift is a nearly fixed fraction of Q (about 14 % in A, 15 % in B), not a fixed shift of 1/Q. Next: each RQ scaled by its section's Q error, then centred between slow_cold and fast_hot, after which the 2 MHz stopband read 23.21 dB at tt.
 - 2026-12-25, cascade_pm_differential at slow_cold (cascade_stability at commit 95a9fc6, minutes = 10): the bench ran past its 10 minutes and gave no figure, because each sweep falls back to a transient operating point. Next: the row runs at tt in CI and at slow_cold from make cascade-corners, with minutes = 30.
 - 2026-12-25, cascade_pm_differential at slow_cold, the 107.17 deg of `make cascade-corners` on commit cf70b4a: every sweep took its operating point from the transient fallback, which need not be a DC solution (see Measurement code), so the figure is not valid, and the benches refuse it since commit bfe7ecf. Next: find why the probed cascade does not converge by gmin stepping at -40 C (the unprobed cascade and the one with probes on section A alone do), for example by a nodeset of the bank's unit nodes at their summing nodes, as the I/Q study found for its bank.
+- 2026-12-25, cascade_stability at slow_cold after the bank's off units were parked (`signoff sim signoff/estra.toml cascade_stability --corner slow_cold -j 1 --out build/stab/cascade_sc`, commit 5e17735, whose stability bench runs each loop as a step of one ngspice session): every operating point came from dynamic gmin stepping and the log holds no transient fallback. The run took 192 s against 804 s before, and read 113.79 and 112.81 deg for section A's op-amps, 113.90 deg for section B's first and 99.51 deg for its second (pm_diff_deg). The bench's command and its place in CI were left as they were.
 
 ## CI time
 
