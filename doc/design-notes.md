@@ -249,6 +249,21 @@ Figures at 1 MHz over the 10 tt seeds (`python3 benches/iq_sources.py --from-run
 
 Widening the filter resistors from 1 um to 2.85 um at the same resistance cuts the gain difference at 1 MHz from 0.054 to 0.024 dB per sigma, and the resistors' own part from 0.045 to 0.015 dB, the factor of about 3 that the kit's body and head terms give for the two widths. The phase difference falls only from 0.232 to 0.198 deg per sigma. The resistors' own phase part falls by the same factor of 3 (0.145 to 0.048 deg), but the op-amps give 0.194 deg per sigma on their own, so the phase difference is set by the op-amps and not by the resistors, the bank switches or the capacitors. Of the three candidate sources, op-amp bandwidth is the main one: the op-amp group's mismatch moves each channel's Q lift and w0 shift, and the study switches that group as a whole (op-amps with their bias blocks) without splitting it further. At 1 um one sample of ten reads 0.107 dB and would miss the 0.05 dB row by a factor of two; at 2.85 um the largest is 0.048 dB, so the gain row holds with little margin and the op-amps give about a quarter of its variance. Wider resistors would not close the phase difference further, because its resistor part is already a quarter of the op-amps' part.
 
+### The 5.73 um resistors
+
+Every filter resistor is now 5.73 um wide (section Q in magnitude and the 5.73 um resistors). The study's copies at 2.85 um and 1 um redraw the resistors at the same nominal resistance from the kit's model. `python3 benches/iq_sources.py --out build/iq-sources --runs none,all,res,opamp,all_2p85um,res_2p85um --jobs 2` on commit 0636a4e (17.6 minutes, its own 10-sample iq_ac run at tt included) read, at 1 MHz over the 10 tt seeds:
+
+| mismatch on in | filter resistors | gain sigma | phase sigma | largest gain | largest phase |
+|---|---|---|---|---|---|
+| nothing | 5.73 um | 0.0000 dB | 0.0000 deg | 0.0000 dB | 0.0000 deg |
+| every group (the product) | 5.73 um | 0.0088 dB | 0.162 deg | 0.0166 dB | 0.274 deg |
+| filter resistors | 5.73 um | 0.0057 dB | 0.021 deg | 0.0126 dB | 0.045 deg |
+| op-amps and bias blocks | 5.73 um | 0.0055 dB | 0.157 deg | 0.0091 dB | 0.293 deg |
+| every group | 2.85 um | 0.0139 dB | 0.167 deg | 0.0288 dB | 0.249 deg |
+| filter resistors | 2.85 um | 0.0115 dB | 0.043 deg | 0.0247 dB | 0.091 deg |
+
+The wider resistors halve their own part, from 0.0115 to 0.0057 dB per sigma, the factor of about 2 that four times the area gives, and the gain difference falls from 0.0139 to 0.0088 dB per sigma. The phase is still set by the op-amps (0.157 of 0.162 deg per sigma). The op-amp part of the gain difference is about half of what the study of commit 8ae584f read (0.0116 dB), and the 2.85 um resistors' part a quarter lower than then (0.0151 dB). That design had R at 14.55 kohm, a Q of 0.668 and the bank's off units floating, whose state the operating point of each channel set. Which of these changes moved the two parts was not split by a run. `make iq-corners` on commit 0636a4e (19.3 minutes) then read a largest gain difference of 0.0180 dB at slow_cold and 0.0162 dB at fast_hot, and a largest phase difference of 0.317 deg, on operating points that no log shows from the transient fallback, so iq_gain_match is met at both extremes.
+
 ### Design failures
 
 - 2026-12-25, iq_ac, first version: 100 s a sample at tt (18 minutes for 10 samples), because the trim sweep and the matching sweep each solved the pair's operating point (40 s of gmin stepping each, also with itl1 = 400, rshunt or a nodeset on the outputs). Fix: one linear 10 kHz sweep from 10 kHz to 2 MHz serves the trim and holds the three matching points, so a sample whose code stays at the default needs one operating point, and KLU (35 against 43 s an operating point). 9.2 minutes for 10 samples at tt.
