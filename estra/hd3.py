@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from estra.ngspice import OutputError, log, read_table, run_file
+from estra.ngspice import OutputError, check_operating_points, log, read_table, run_file
 from estra.spectrum import SpectrumError, distortion
 
 
@@ -25,12 +25,16 @@ def main(argv=None):
     parser.add_argument("file", help="wrdata file with columns time, vout, vin")
     parser.add_argument("--tone", type=float, default=100e3, help="tone frequency in Hz")
     parser.add_argument("--periods", type=int, default=5, help="whole periods at the end")
+    parser.add_argument("--log", help="the deck's ngspice log, refused if an operating point came from "
+                                      "the transient fallback")
     args = parser.parse_args(argv)
 
     path = run_file(args.file)
 
     log(f"hd3: reading {path}, last {args.periods} periods of {args.tone:g} Hz")
     try:
+        if args.log:
+            check_operating_points(run_file(args.log))
         result = measure(path, args.tone, args.periods)
     except (OutputError, SpectrumError) as error:
         log(f"hd3: {error}")

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from estra import spectrum
-from estra.ngspice import OutputError, log, read_table, run_file
+from estra.ngspice import OutputError, check_operating_points, log, read_table, run_file
 
 FREQUENCIES = (100e3, 500e3, 1e6)
 MATCH_SWEEP = "lin 10 100k 1meg"
@@ -155,12 +155,16 @@ def main(argv=None):
     parser.add_argument("file", help="wrdata file with columns time, vouti, voutq, psupply")
     parser.add_argument("--tone", type=float, default=500e3, help="tone in I, Hz")
     parser.add_argument("--periods", type=int, default=6, help="whole periods at the end")
+    parser.add_argument("--log", help="the deck's ngspice log, refused if an operating point came from "
+                                      "the transient fallback")
     args = parser.parse_args(argv)
 
     path = run_file(args.file)
 
     log(f"iq: reading {path}, last {args.periods} periods of {args.tone:g} Hz")
     try:
+        if args.log:
+            check_operating_points(run_file(args.log))
         result = measure_crosstalk(path, args.tone, args.periods)
     except (OutputError, spectrum.SpectrumError, IQError) as error:
         log(f"iq: {error}")

@@ -1,5 +1,6 @@
 """ngspice runner and output reader."""
 
+import argparse
 import os
 import re
 import select
@@ -26,6 +27,17 @@ ERROR_PATTERNS = [
     re.compile(r"\bfailed!", re.IGNORECASE),
 ]
 
+# When dynamic gmin, true gmin and source stepping all fail, ngspice takes the end of a short
+# transient as its operating point. That state need not be a DC solution (one bank's floating unit
+# nodes once sat 0.58 V off their summing node), so an analysis that met it is solved again by
+# Newton alone from a .nodeset of every node of that state, and fails if Newton does not converge.
+FALLBACK = re.compile(r"transient op started", re.IGNORECASE)
+ANALYSIS = re.compile(r"Doing analysis at TEMP")
+NEWTON_ALONE = ".options gminsteps=0 srcsteps=0"
+# control commands that set the circuit's state for the analyses after them
+STATE_COMMANDS = ("alter", "altermod", "alterparam", "option", "options", "reset")
+STATE_BEGIN, STATE_END = "estra-state-begin", "estra-state-end"
+
 
 class SimulationError(RuntimeError):
     pass
@@ -50,6 +62,107 @@ def check_log(text, source):
     if errors:
         shown = "\n  ".join(errors[:10])
         raise SimulationError(f"{source}: ngspice reported {len(errors)} error line(s):\n  {shown}")
+
+
+def fell_back(text):
+    """Whether an ngspice log shows an operating point taken from the transient fallback."""
+    return bool(FALLBACK.search(text))
+
+
+def check_operating_points(path):
+    """Refuse a deck run's ngspice log that is missing, ran no analysis or took an operating point
+    from the transient fallback, and return its number of analyses."""
+    path = Path(path)
+    if not path.is_file():
+        raise OutputError(f"{path}: ngspice log missing")
+    text = path.read_text(errors="replace")
+    analyses = len(ANALYSIS.findall(text))
+    if not analyses:
+        raise OutputError(f"{path}: no analysis in the log, so it cannot tell how the operating point was found")
+    if fell_back(text):
+        raise OutputError(f"{path}: an operating point came from ngspice's transient fallback after gmin "
+                          f"and source stepping failed, and it need not be a DC solution")
+    log(f"{path.name}: {analyses} analyses, no operating point from the transient fallback")
+    return analyses
+
+
+def edit_deck(text, include=None, control=None):
+    """A deck's text with an .include after its title line and, given control lines, its own
+    control section replaced by them."""
+    lines = text.splitlines()
+    if control is not None:
+        kept, inside = [], False
+        for line in lines:
+            word = line.strip().lower()
+            if word == ".control":
+                inside = True
+            elif word == ".endc":
+                inside = False
+            elif not inside:
+                kept.append(line)
+        ends = [index for index, line in enumerate(kept) if line.strip().lower() == ".end"]
+        end = ends[-1] if ends else len(kept)
+        lines = kept[:end] + [".control", *control, ".endc", ".end"]
+    if include is not None:
+        lines.insert(1, f".include {include}")
+    return "\n".join(lines) + "\n"
+
+
+def node_voltages(text, source):
+    """{node: volts} that 'print all' wrote between the state markers, without branch currents
+    and devices' internal nodes, whose names hold #."""
+    if STATE_BEGIN not in text or STATE_END not in text:
+        raise SimulationError(f"{source}: the operating point's node voltages were not printed")
+    block = text.split(STATE_BEGIN, 1)[1].split(STATE_END, 1)[0]
+    state = {}
+    for line in block.splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if match and "#" not in match[1]:
+            if not _is_number(match[2]):
+                raise SimulationError(f"{source}: node {match[1]} reads '{match[2]}'")
+            state[match[1]] = float(match[2])
+    if not state:
+        raise SimulationError(f"{source}: the operating point holds no node voltage")
+    return state
+
+
+def resolve(deck, folder, setup=(), commands=None, outputs=(), name=None, guard_seconds=GUARD_SECONDS):
+    """Run an analysis whose operating point came from the transient fallback again, on a DC
+    solution that Newton alone finds from that state, or fail.
+
+    The state is the operating point of the deck after the control lines in setup (parameters,
+    temperature, options), which falls back the same way. Every node of it becomes a .nodeset,
+    gmin and source stepping are turned off, and the control lines in commands (or, without them,
+    the deck's own control section) run on that deck.
+    """
+    folder = Path(folder)
+    deck = Path(deck) if Path(deck).is_absolute() else folder / deck
+    name = name or deck.stem
+    text = deck.read_text()
+    log(f"{deck.name}: the operating point came from ngspice's transient fallback, "
+        f"so it is solved again by Newton alone from that state")
+
+    state_deck = folder / f"{name}_fallback.sp"
+    state_deck.write_text(edit_deck(text, control=["set num_threads=1", *setup, "op", f"echo {STATE_BEGIN}",
+                                                   "print all", f"echo {STATE_END}"]))
+    state = node_voltages(_batch(state_deck, folder, guard_seconds=guard_seconds), state_deck.name)
+
+    nodesets = folder / f"{name}_nodeset.spice"
+    nodesets.write_text("\n".join(["* every node of the transient fallback's state, and Newton alone", NEWTON_ALONE]
+                                  + [f".nodeset v({node})={volts:.10g}" for node, volts in state.items()]) + "\n")
+    newton = folder / f"{name}_newton.sp"
+    control = None if commands is None else ["set num_threads=1", *commands]
+    newton.write_text(edit_deck(text, include=nodesets, control=control))
+    try:
+        output = _batch(newton, folder, outputs, guard_seconds)
+    except SimulationError as error:
+        raise SimulationError(f"{deck.name}: Newton from the transient fallback's state failed: {error}") from None
+    if fell_back(output):
+        raise SimulationError(f"{deck.name}: Newton from the transient fallback's state did not converge "
+                              f"and ngspice fell back again, see {newton.with_suffix('.log')}")
+    log(f"{deck.name}: Newton from the fallback's state converged ({len(state)} nodes set), "
+        f"and the analysis ran again on that DC solution in {newton.name}")
+    return output
 
 
 def read_table(path, columns=None):
@@ -110,7 +223,15 @@ def prepare_folder(folder):
 
 
 def run_batch(deck, folder, outputs=(), guard_seconds=GUARD_SECONDS):
-    """Run ngspice -b on a deck in a folder and check its log."""
+    """Run ngspice -b on a deck in a folder and check its log, solving a transient-fallback
+    operating point again by Newton."""
+    text = _batch(deck, folder, outputs, guard_seconds)
+    if fell_back(text):
+        text = resolve(deck, folder, outputs=outputs, guard_seconds=guard_seconds)
+    return text
+
+
+def _batch(deck, folder, outputs=(), guard_seconds=GUARD_SECONDS):
     folder = Path(folder)
     deck = Path(deck)
     log_path = folder / (deck.stem + ".log")
@@ -145,10 +266,32 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", str(self.deck)], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT)
-        self.run(["set num_threads=1"])
+        # the deck loaded last and the state commands sent since, which a re-solve repeats
+        self.current = self.deck
+        self.setup = []
+        self._send(["set num_threads=1"])
 
     def run(self, commands, outputs=()):
-        """Send control lines, wait for their marker and check what they printed."""
+        """Send control lines, wait for their marker and check what they printed; an analysis on a
+        transient-fallback operating point is solved again by Newton, outside this session."""
+        output = self._send(commands)
+        if fell_back(output):
+            state = [line for line in commands if _is_state(line)]
+            output = resolve(self.current, self.folder, self.setup + state, self.setup + list(commands),
+                             outputs, f"{self.current.stem}_step{self.count}", self.guard_seconds)
+            self.log_file.write(f"* step {self.count} solved again by Newton from the transient fallback's state\n")
+        for line in commands:
+            words = line.split()
+            if words and words[0].lower() == "source":
+                self.current, self.setup = Path(line.split(None, 1)[1].strip()), []
+            elif _is_state(line):
+                self.setup.append(line)
+        for name in outputs:
+            if not (self.folder / name).is_file():
+                raise SimulationError(f"{self.deck.name}: output {name} missing, see {self.log_path}")
+        return output
+
+    def _send(self, commands):
         self.count += 1
         marker = f"estra-step-{self.count}-done"
         text = "\n".join(list(commands) + [f"echo {marker}"]) + "\n"
@@ -180,9 +323,6 @@ class Session:
         self.log_file.write(output)
         self.log_file.flush()
         check_log(output, self.deck.name)
-        for name in outputs:
-            if not (self.folder / name).is_file():
-                raise SimulationError(f"{self.deck.name}: output {name} missing, see {self.log_path}")
         return output
 
     def close(self):
@@ -213,6 +353,11 @@ class Session:
         else:
             self.kill()
             self.log_file.close()
+
+
+def _is_state(line):
+    words = line.split()
+    return bool(words) and words[0].lower() in STATE_COMMANDS
 
 
 def wrdata_lines(path, vectors):
@@ -247,3 +392,20 @@ def run_file(name):
     if not path.exists() and not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
         path = Path(os.environ["SIGNOFF_DIR"]) / path
     return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="refuse a deck run whose ngspice log shows an operating point "
+                                                 "from the transient fallback")
+    parser.add_argument("log", help="the deck's ngspice log, run.log in the run folder")
+    args = parser.parse_args(argv)
+    try:
+        check_operating_points(run_file(args.log))
+    except OutputError as error:
+        log(f"FAILED: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

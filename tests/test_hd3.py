@@ -75,3 +75,14 @@ def test_missing_or_garbled_file_fails(tmp_path):
     with pytest.raises(OutputError, match="column 'vin' missing"):
         hd3.measure(path)
     assert hd3.main([str(tmp_path / "absent.txt")]) == 1
+
+
+def test_log_with_the_transient_fallback_fails(tmp_path):
+    time = uneven_time(8)
+    path = write(tmp_path / "hd3.txt", time, tone(time, 0.6, -90, -70), tone(time, 1.2, -120, -120))
+    (tmp_path / "good.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    (tmp_path / "bad.log").write_text("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+                                      "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert hd3.main([str(path), "--log", str(tmp_path / "good.log")]) == 0
+    assert hd3.main([str(path), "--log", str(tmp_path / "bad.log")]) == 1
+    assert hd3.main([str(path), "--log", str(tmp_path / "absent.log")]) == 1

@@ -155,6 +155,19 @@ def test_crosstalk_file_power_and_full_scale(tmp_path):
         iq.measure_crosstalk(half, tone, 10)
 
 
+def test_crosstalk_refuses_a_transient_fallback_log(tmp_path):
+    tone = 500e3
+    time = uneven_time(tone, 15.0)
+    w = 2 * math.pi * tone
+    path = write_transient(tmp_path / "iq.dat", time, 0.6 * np.sin(w * time), 1e-4 * np.sin(w * time),
+                           7e-3 + 0 * time)
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    assert iq.main([str(path), "--tone", "500e3", "--periods", "10", "--log", str(log)]) == 0
+    log.write_text(log.read_text() + "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert iq.main([str(path), "--tone", "500e3", "--periods", "10", "--log", str(log)]) == 1
+
+
 def test_crosstalk_refuses_garbled_file(tmp_path):
     path = tmp_path / "garbled.dat"
     path.write_text(" time vouti voutq psupply\n 0 0.1 0 1e-3\n 1e-7 x 0 1e-3\n")
