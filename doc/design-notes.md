@@ -121,6 +121,12 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 - 2026-12-25, an operating point from ngspice's transient fallback gave a false I/Q figure at slow_cold (0.0900 dB on sample 8, with one bank's floating unit nodes 0.58 V below their summing node, where a converged point reads 0.0522 dB). Fix: estra/ngspice.py refuses any command-bench analysis whose log holds "Transient op started" (commit bfe7ecf). The logs of the clean-clone CI run of commit 829793a hold no such line, so no CI figure came from the fallback. The cascade's stability deck at slow_cold and I/Q sample 8 at slow_cold fall back, so `make cascade-corners` and `make iq-corners` now fail there. The crossing runs of doc/crossings.md were made before this check and were not rerun.
 - 2026-12-25, with that check the clean-clone CI run of commit 65c6186 failed its faults check: under the Miller fault the model filter at slow_cold (model card with GBW 117 MHz and k3 of -31239 /V2) found no operating point by gmin or source stepping, the bench stopped on the transient fallback, and a crash is no catch. Fix: the model filter deck sets each bank's unit nodes, which float when their switch is off, to the summing nodes' 0.9 V with .nodeset. The faulted bench then converged by gmin stepping at all three corners and missed model_gbw (117.2 to 119.0 MHz), and the product's model bench at slow_cold read 0.17042 % against 0.17045 % before (`signoff sim signoff/estra.toml model --corner slow_cold -j 1`).
 - 2026-12-25, the clean-clone CI run of commit d577ee4 then failed on the product: with the nodeset, the model filter at fast_hot fell back to the transient operating point, where it had converged by gmin stepping without one, so model_f3db and model_gbw gave no value there. The check and the nodeset were both taken back, and the code is again that of commit 829793a, whose CI logs hold no fallback. Next, in its own issue: a bench that meets the fallback solves again from a converged start (a nodeset on retry only, or the banks' unit nodes parked), and then the check returns with the cascade's and the I/Q pair's slow_cold runs on converged points.
+- 2026-12-25, the mechanism since commit 4328791: a command bench whose analysis shows the transient fallback ("Transient op started") takes the fallback's state from an operating point of the same circuit (its deck with the session's alterparam, option and reset lines), sets every node to it with .nodeset, turns gmin and source stepping off (`.options gminsteps=0 srcsteps=0`) and runs the analysis again in a separate ngspice, and it fails if ngspice falls back again or reports an error (estra/ngspice.py, resolve). The deck benches that solve an operating point (opamp_gain, hd3, cascade_hd3, iq_crosstalk, and hd3_code of the crossings) read their run.log in the post script and fail on the fallback; startup, startup_dead and cascade_startup run their transients with uic and solve none ("Operating point simulation skipped by 'uic'").
+- 2026-12-25, test deck for the re-solve: ngspice 45 raises any itl1 under 100 to 100 (itl1 = 1 to 4 left a three-diode chain converging in 6 iterations), so no lowered limit makes Newton fail. Fix: tests/cases/transient_fallback.spice has an exponential load without junction limiting, from which Newton needs more than 100 iterations from zero, and, for the case that must fail, a node with no DC solution at all, where the fallback still reports success.
+- 2026-12-25, iq_crosstalk at tt on commit cbe0e73 before the check (`signoff sim signoff/estra.toml iq_crosstalk --corner tt -j 1`, beside six other ngspice runs on the 8 cores): sample 1 ran past the bench's 6 minutes after dynamic and true gmin stepping failed and source stepping converged, so its rows gave no value. Cause: the load, since the same run on a lighter load took 7.4 minutes for both samples. With the check both samples read as without it (-176.19 and -174.98 dB, 7.0827 and 6.8468 mW), so the minutes were not changed.
+- 2026-12-25, the re-solve on the bank before commit cbe0e73 (unit nodes floating) with the Miller fault, model bench at slow_cold in a scratch copy: the model filter fell back, every bank node of the fallback's state sat within 0.04 mV of 0.9 V, and Newton from it fell back again (the faulted card has k3 = -31239 /V2), so the bench failed with that message and gave no figure. With the parked bank the faulted bench converges by dynamic gmin stepping and misses model_gbw at 117.22 MHz.
+- 2026-12-25, check of the re-solve on the product: in a scratch copy whose command-bench decks carry `.options gminsteps=0 srcsteps=0`, all four AC analyses of the trim bench at slow_cold fell back, Newton from each fallback's state converged (285 nodes set), and every figure equalled that of the plain run, which converges by dynamic gmin stepping, to five digits (drift_error_pct 5.337 against 5.3373 %).
+- 2026-12-25, runs on commit 4328791 (`signoff sim signoff/estra.toml BENCH --corner CORNER -j 1`): model at slow_cold (model_gbw 29.62 MHz, model_f3db 0.272 %) and fast_hot (30.20 MHz, 0.402 %), opamp_gain at slow_cold with its 10 samples (lowest 122.1 dB), hd3 at slow_cold (-98.73 dBc), the model bench at slow_cold with the Miller fault (model_gbw missed at 117.22 MHz), and, for the open slow_cold items, cascade_stability (pm_diff_deg 99.51 deg, 3.1 minutes) and iq_ac with its 10 samples (largest gain difference 0.0317 dB on sample 9, phase 0.269 deg) at slow_cold: no log holds the transient fallback, and every operating point came from dynamic gmin stepping or source stepping. The I/Q samples no longer repeat the draws of the table above (sample 8 reads 0.0181 dB), most likely because the bank's new pfets take their own mismatch draws.
 
 ## Planted faults
 
