@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from estra.ngspice import OutputError, log, read_table, run_file
+from estra.ngspice import OutputError, check_operating_points, log, read_table, run_file
 from estra.spectrum import SpectrumError, harmonics
 
 FULL_SCALE = 0.6
@@ -73,12 +73,16 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=PERIODS, help="whole repeat periods at the end")
     parser.add_argument("--full-scale", type=float, default=FULL_SCALE,
                         help="differential peak volts of a full-scale in-band sine")
+    parser.add_argument("--log", help="the deck's ngspice log, refused if an operating point came from "
+                                      "the transient fallback")
     args = parser.parse_args(argv)
 
     path = run_file(args.file)
 
     log(f"blocker: reading {path}, tones {args.low:g} and {args.high:g} Hz, last {args.periods} repeat periods")
     try:
+        if args.log:
+            check_operating_points(run_file(args.log))
         result = measure(path, args.low, args.high, args.periods, args.full_scale)
     except (OutputError, SpectrumError) as error:
         log(f"blocker: {error}")

@@ -83,6 +83,17 @@ def test_figures_from_file(tmp_path, capsys):
     assert float(printed["low_tone_dbfs"]) == pytest.approx(-7.8, abs=0.05)
 
 
+
+def test_log_with_the_transient_fallback_fails(tmp_path):
+    time = uneven_time(4.4)
+    path = write(tmp_path / "blocker.dat", time, record(time, -7.8, -16.0, -62.0))
+    (tmp_path / "good.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    (tmp_path / "bad.log").write_text("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+                                      "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert blocker.main([str(path), "--log", str(tmp_path / "good.log")]) == 0
+    assert blocker.main([str(path), "--log", str(tmp_path / "bad.log")]) == 1
+    assert blocker.main([str(path), "--log", str(tmp_path / "absent.log")]) == 1
+
 def test_short_record_fails():
     time = uneven_time(1.5)
     with pytest.raises(SpectrumError, match="periods need"):
