@@ -10,32 +10,32 @@ The corners of the sign-off run put slow devices with low supply, cold and high 
 
 ## Results
 
-These figures come from `make crossings` on commit 699b1ab on 2026-12-25, with the extracted op-amp in both integrators (25 minutes, the three crossings and the two code runs side by side). Every binding row was met at every crossing (51 row results met). That run still ended with exit status 1, because crossings/run.sh then failed a bench whenever `signoff sim` exited non-zero, and it does so whenever any printed row misses, stretch rows and rows of fewer corners too; the script now judges a run by its printed rows alone.
+These figures come from `make crossings` on commit c64089f on 2026-12-25, with the extracted op-amp in both integrators, the bank's off units parked on vdd and the 5.73 um filter resistors (17.7 minutes, the three crossings and the two code runs side by side). Every binding row was met at every crossing (51 row results met), and no log of the run shows an operating point from ngspice's transient fallback. The stability bench broke the differential and common-mode loops at codes 0, 6 and 15 and the auxiliary loops at code 6, and each margin row gives the lowest of them.
 
 | row | limit | fast_hot_low_supply | slow_devices_low_passives | fast_devices_high_passives |
 |---|---|---|---|---|
-| op-amp DC gain | 90 dB min | 150.9 dB | 160.5 dB | 158.7 dB |
-| differential margin | 55 deg min | 76.7 deg | 88.7 deg | 94.8 deg |
-| CMFB margin | 45 deg min | 84.5 deg | 94.8 deg | 93.1 deg |
+| op-amp DC gain | 90 dB min | 151.5 dB | 161.1 dB | 159.3 dB |
+| differential margin | 55 deg min | 68.5 deg | 80.0 deg | 80.7 deg |
+| CMFB margin | 45 deg min | 80.0 deg | 90.5 deg | 88.0 deg |
 | auxiliary margins | 45 deg min | 63.4 deg | 58.4 deg | 63.3 deg |
-| error after trim at 27 C | 3 % max | 1.52 % | 0.84 % | 0.79 % |
-| error at -40 and 85 C, code held | 10 % max | 4.46 % | 3.82 % | 3.44 % |
-| Q after trim, against 0.707 (own row) | 3 % max | 1.35 % | 1.27 % | 0.87 % |
-| HD3 at 1.2 Vpp | -66 dBc max | -80.0 dBc | -99.0 dBc | -75.8 dBc |
-| passband gain | +-0.2 dB | -0.021 dB | -0.030 dB | -0.004 dB |
-| output noise | 150 uVrms max | 70.9 uVrms | 54.9 uVrms | 79.0 uVrms |
+| error after trim at 27 C | 3 % max | 0.79 % | 2.05 % | 0.86 % |
+| error at -40 and 85 C, code held | 10 % max | 3.47 % | 5.04 % | 3.49 % |
+| Q after trim, against 0.707 (own row, magnitude fit) | 3 % max | 0.94 % | 1.04 % | 0.60 % |
+| HD3 at 1.2 Vpp | -66 dBc max | -89.0 dBc | -100.6 dBc | -106.4 dBc |
+| passband gain | +-0.2 dB | -0.012 dB | -0.023 dB | +0.013 dB |
+| output noise | 150 uVrms max | 71.8 uVrms | 55.0 uVrms | 79.6 uVrms |
 | start-up time | 20 us max | 0.03 us | 0.03 us | 0.05 us |
-| recovery from outputs at 0 V | 20 us max | 0.31 us | 0.33 us | 0.55 us |
+| recovery from outputs at 0 V | 20 us max | 0.34 us | 0.35 us | 0.55 us |
 | output common mode, fixed bias | 0.85 to 0.95 V | 0.888 V | 0.909 V | 0.872 V |
 | supply power (limit at tt only) | 5.0 mW | 3.12 mW | 3.01 mW | 3.90 mW |
 
-The untrimmed error at the default code is +30.8 %, +31.5 % and -23.9 % at the three crossings, which the bank trims to the figures above. The untrimmed-spread stretch row misses at two crossings (+30.8 % and +31.5 %) and the dynamic-range stretch row at fast_devices_high_passives (74.6 dB against 75 dB). The default-code row is judged at tt alone, so its figures at the crossings are printed and not judged.
+The untrimmed error at the default code is +30.2 %, +30.6 % and -24.3 % at the three crossings, which the bank trims to the figures above. The untrimmed-spread stretch row misses at the first two crossings and the dynamic-range stretch row at fast_devices_high_passives (74.5 dB against 75 dB). The default-code row is judged at tt alone, so its figures at the crossings are printed and not judged.
 
 HD3 at the ends of the trim bank, with the same code on both integrators (hd3_code bench):
 
 | corner | code 0 | code 15 |
 |---|---|---|
-| slow_cold | -96.8 dBc | -98.6 dBc |
-| fast_hot | -75.6 dBc | -107.4 dBc |
+| slow_cold | -99.3 dBc | -98.7 dBc |
+| fast_hot | -108.2 dBc | -107.9 dBc |
 
-HD3 is lowest in margin at fast devices and high temperature (about 10 dB inside the limit at fast_devices_high_passives and at fast_hot with code 0). It has not been traced to a block yet.
+With the off units floating, the run of commit 699b1ab read -75.6 dBc at fast_hot with code 0 and -75.8 dBc at fast_devices_high_passives, because the off switches' drain junctions rectified the output swing at 85 C. With the units parked on vdd the lowest HD3 of the crossings is -89.0 dBc, at fast_hot_low_supply, where the output stage has the least headroom.

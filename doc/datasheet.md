@@ -86,7 +86,7 @@ The mismatch samples are the kit's random local mismatch of each device. They co
 
 The rows marked cascade and I/Q in the table belong to two parts built from the same blocks, the fourth-order cascade (design/estra_lpf4.spice) and the matched I/Q pair (design/estra_iq.spice). Their rows are the project's own, not the specification's.
 
-estra_lpf4 places two biquad sections in series with the same w0 and the fourth-order Butterworth Q values, 0.541 (section A, on the input) and 1.307 (section B). Section A comes first, so that no op-amp output inside the cascade rises above the level of the output (0.99994 of it at every corner). One 4-bit code (trim_0 to trim_3) drives all eight banks, because the trim removes the die's global R times C, which both sections share. Each section has its own bias pin (ibias_a, ibias_b), and vcm is shared. The trim procedure is the biquad's, applied to the whole cascade at 27 C. Each section's RQ is centred between its trimmed Q at slow_cold and at fast_hot on the extracted op-amps (section A l = 59.31 um, section B l = 143.31 um), and no lead capacitor is used. The 2 MHz attenuation is the tightest figure, 22.5 dB at slow_cold against 22 dB, because the trimmed corner lands 1.8 % high there.
+estra_lpf4 places two biquad sections in series with the same w0 and the fourth-order Butterworth Q values, 0.541 (section A, on the input) and 1.307 (section B). Section A comes first, so that no op-amp output inside the cascade rises above the level of the output (0.99994 of it at every corner). One 4-bit code (trim_0 to trim_3) drives all eight banks, because the trim removes the die's global R times C, which both sections share. Each section has its own bias pin (ibias_a, ibias_b), and vcm is shared. The trim procedure is the biquad's, applied to the whole cascade at 27 C. Each section's RQ is centred between the Q fitted to its trimmed magnitude at slow_cold and at fast_hot on the extracted op-amps (section A 8.02 kohm, l = 140.06 um, section B 18.25 kohm, l = 320.4 um, both 5.73 um wide), and no lead capacitor is used.
 
 | pin | direction | description |
 |---|---|---|
@@ -97,7 +97,7 @@ estra_lpf4 places two biquad sections in series with the same w0 and the fourth-
 | vcm | input | 0.9 V reference, shared |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-estra_iq holds two estra_lpf channels, I and Q, with one code for every bank of both channels, a bias pin for each (ibias_i, ibias_q) and a shared vcm. You trim it on the I channel and apply the code to both, because channels trimmed apart could sit a code step (2 to 4 deg at 1 MHz) apart. Over 10 fixed-seed mismatch samples at tt the channels differ by at most 0.048 dB in gain and 0.36 deg in phase at 100 kHz, 500 kHz and 1 MHz, so the image rejection from the filter alone is 49.4 dB or more. The phase difference comes from the op-amps (0.19 deg per sigma of the 0.20 deg), not from the resistors, the bank switches or the MIM units. This is from `make iq-sources`, which turns mismatch on in one group of devices at a time (doc/design-notes.md, Matched I/Q pair). A full-scale 500 kHz tone in I puts -178 dB of it on Q's differential output with the supplies shared through 1 ohm and vcm through 10 kohm.
+estra_iq holds two estra_lpf channels, I and Q, with one code for every bank of both channels, a bias pin for each (ibias_i, ibias_q) and a shared vcm. You trim it on the I channel and apply the code to both, because channels trimmed apart could sit a code step (2 to 4 deg at 1 MHz) apart. Every filter resistor is 5.73 um wide, the kit's widest drawn width, because the gain difference at 1 MHz follows the resistors' mismatch. `make iq-sources`, which turns mismatch on in one group of devices at a time, reads 0.0088 dB of gain difference per sigma at 1 MHz with these resistors against 0.0139 dB with 2.85 um ones, and a phase difference of 0.16 deg per sigma that comes from the op-amps (doc/design-notes.md, Matched I/Q pair). A full-scale 500 kHz tone in I puts less than -170 dB of it on Q's differential output with the supplies shared through 1 ohm and vcm through 10 kohm.
 
 | pin | direction | description |
 |---|---|---|
@@ -112,13 +112,14 @@ Some rows run at tt alone in CI to hold its time under 30 minutes, and at the tw
 
 | row | in CI | outside CI | slow_cold | fast_hot |
 |---|---|---|---|---|
-| cascade start-up | tt | `make cascade-corners` | 0.05 us | 0.05 us |
-| cascade differential phase margin | tt | `make cascade-corners` | no valid figure (107.2 deg on a transient operating point) | 77.4 deg |
-| I/Q gain difference, 10 samples | tt | `make iq-corners` | 0.0522 dB on a converged operating point, missed | 0.0455 dB |
-| I/Q phase difference, 10 samples | tt | `make iq-corners` | 0.408 deg | 0.338 deg |
-| I/Q crosstalk, 2 samples | tt | `make iq-corners` | -180.3 dB | -168.0 dB |
+| cascade start-up | tt | `make cascade-corners` | 0.05 us | 0.03 us |
+| cascade differential phase margin | tt | `make cascade-corners` | CSTAB_SC | 70.1 deg |
+| I/Q gain difference, 10 samples | tt | `make iq-corners` | 0.0180 dB | 0.0162 dB |
+| I/Q phase difference, 10 samples | tt | `make iq-corners` | 0.317 deg | 0.252 deg |
+| I/Q image rejection, 10 samples | tt | `make iq-corners` | 51.1 dB | 52.5 dB |
+| I/Q crosstalk, 2 samples | tt | `make iq-corners` | -179.0 dB | -171.1 dB |
 
-The extremes come from `make cascade-corners` on commit cf70b4a and from `signoff sim signoff/estra.toml iq_ac iq_crosstalk --corner CORNER -j 1` (the runs of `make iq-corners`) on commit c73ede2, both on 2026-12-25. At slow_cold two figures came from an operating point that ngspice took from its transient fallback after gmin and source stepping failed, and such a point need not be a DC solution. The cascade's stability deck falls back at every sweep there, and I/Q sample 8 fell back at -40 C, where it read 0.090 dB with one bank's floating unit nodes held 0.58 V below their summing node. Newton from that state with the nodes moved back converges, and the sample then reads 0.0522 dB at 1 MHz, against 0.048 dB at tt on the same seed, which still misses 0.05 dB. The benches do not yet refuse an analysis after the fallback, so both targets still print a figure there. Both items, and the missing check, are open in signoff/pending. The I/Q figures are the schematic's random mismatch only. Before they hold on silicon, the two channels must be drawn as mirror images with common-centroid resistors, because a gradient across the pair would add to them.
+The extremes come from `make iq-corners` and `make cascade-corners` on commit 0636a4e on 2026-12-25 (19 and 20 minutes), CSTAB_NOTE No log of those runs shows an operating point from ngspice's transient fallback, except where the table says so. The I/Q figures are the schematic's random mismatch only. Before they hold on silicon, the two channels must be drawn as mirror images with common-centroid resistors, because a gradient across the pair would add to them.
 
 ## Drawn op-amp
 

@@ -156,6 +156,10 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 - 2026-12-25, cascade_pm_differential at slow_cold, the 107.17 deg of `make cascade-corners` on commit cf70b4a: every sweep took its operating point from the transient fallback, which need not be a DC solution (see Measurement code), so the figure is not valid, and the benches refuse it since commit bfe7ecf. Next: find why the probed cascade does not converge by gmin stepping at -40 C (the unprobed cascade and the one with probes on section A alone do), for example by a nodeset of the bank's unit nodes at their summing nodes, as the I/Q study found for its bank.
 - 2026-12-25, cascade_stability at slow_cold after the bank's off units were parked (`signoff sim signoff/estra.toml cascade_stability --corner slow_cold -j 1 --out build/stab/cascade_sc`, commit 5e17735, whose stability bench runs each loop as a step of one ngspice session): every operating point came from dynamic gmin stepping and the log holds no transient fallback. The run took 192 s against 804 s before, and read 113.79 and 112.81 deg for section A's op-amps, 113.90 deg for section B's first and 99.51 deg for its second (pm_diff_deg). The bench's command and its place in CI were left as they were.
 
+- 2026-12-25, cascade_pm_differential at slow_cold after the 5.73 um resistors, attempt 1 (`make cascade-corners` on commit 0636a4e, 20 minutes, and `signoff sim signoff/estra.toml cascade_stability --corner slow_cold -j 1` on commit 1b0506d, which solves a fallback again by Newton): every sweep falls back to the transient operating point, and Newton from the fallback's state (559 nodes set, stepping off) falls back again, so the bench fails without a figure. The 98.89 deg that the make target printed came from the fallback and is not valid. On the 2.85 um design of commit 5e17735 the same bench had converged by dynamic gmin stepping (99.51 deg), and fast_hot converges now (70.09 deg). Cause: not found; the cascade without probes converges, and the probes add only zero-volt sources and zero-ampere injections at DC. Next: more stepping.
+- 2026-12-25, cascade_pm_differential at slow_cold, attempt 2 (the same bench in a scratch copy of the configuration with `--options rshunt=1e12,gminsteps=100,srcsteps=100`, commit 1b0506d): ngspice then takes spice3 gmin stepping, which fails as well as 100 source steps, and Newton from the fallback's state falls back again. Next: another linear solver.
+- 2026-12-25, cascade_pm_differential at slow_cold, attempt 3 (scratch copy with `--options rshunt=1e12,klu`, commit 1b0506d): dynamic gmin, true gmin and source stepping fail with KLU too, and Newton from the fallback's state falls back again. The row is judged at tt in CI and at fast_hot by the make target; at slow_cold it stays open in signoff/pending with no valid figure. Next, outside this round: find which node of the probed cascade Newton cannot settle, for example by comparing the fallback's state with the unprobed cascade's converged operating point node by node.
+
 ## CI time
 
 - 2026-12-25, whole .ci/run on a clean clone of commit 829793a with an empty HOME, with the cascade and the I/Q pair in signoff/estra.toml: 1035 s (17 minutes) on 8 cores, 100 CPU-minutes, both configurations SIGNOFF PASS. `make signoff` on commit a02b237 took 19 minutes beside a `make plots` run on two cores. The biquad alone took 701 s for the whole .ci/run on commit c0c3421.
