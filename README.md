@@ -33,11 +33,11 @@ The default code is 6 (0110) on both integrators. Apply the code that the trim p
 
 | block | file | contents |
 |---|---|---|
-| estra_lpf | design/estra_lpf.spice | the biquad: two op-amps, four banks, eight res_high_po resistors, the bias block; the RQ and Rin lengths are parameters |
+| estra_lpf | design/estra_lpf.spice | the biquad: two op-amps, four banks, eight res_high_po resistors 5.73 um wide, the bias block; the RQ and Rin lengths are parameters |
 | estra_opamp | design/estra_opamp.spice | telescopic first stage, cascode references, second stage, Miller compensation, CMFB, start-up pull-down, local bias |
 | estra_auxp, estra_auxn | design/estra_auxp.spice, design/estra_auxn.spice | the auxiliary amplifiers that regulate the NMOS and PMOS cascodes |
 | estra_bias | design/estra_bias.spice | 10 uA mirrors to both op-amps |
-| estra_capbank | design/estra_capbank.spice | 7.5 pF fixed MIM plus a 4-bit bank of 0.4 pF units, nfet_01v8_lvt switches at the summing node |
+| estra_capbank | design/estra_capbank.spice | 7.5 pF fixed MIM plus a 4-bit bank of 0.4 pF units, nfet_01v8_lvt switches at the summing node, and a pfet_01v8 on each bit that holds an off unit's plate at vdd |
 | estra_lpf4 | design/estra_lpf4.spice | fourth-order cascade: section A (Q 0.541) then section B (Q 1.307), one code for all eight banks |
 | estra_iq | design/estra_iq.spice | matched I/Q pair: two estra_lpf channels with one code for all eight banks |
 

@@ -38,4 +38,4 @@ HD3 at the ends of the trim bank, with the same code on both integrators (hd3_co
 | slow_cold | -99.3 dBc | -98.7 dBc |
 | fast_hot | -108.2 dBc | -107.9 dBc |
 
-With the off units floating, the run of commit 699b1ab read -75.6 dBc at fast_hot with code 0 and -75.8 dBc at fast_devices_high_passives, because the off switches' drain junctions rectified the output swing at 85 C. With the units parked on vdd the lowest HD3 of the crossings is -89.0 dBc, at fast_hot_low_supply, where the output stage has the least headroom.
+With the off units floating, the run of commit 699b1ab read -75.6 dBc at fast_hot with code 0 and -75.8 dBc at fast_devices_high_passives, because the off switches' drain junctions rectified the output swing at 85 C. With the units parked on vdd the lowest HD3 of the crossings is -89.0 dBc, at fast_hot_low_supply (fast devices at 1.62 V and 85 C).
