@@ -131,11 +131,11 @@ The picture is rendered from build/layout/estra_opamp.gds by `make layout-png`.
 
 ## Curves
 
-Every PNG in this section is written by `make plots` (estra/plots.py) from its own `signoff sim` runs under build/plots and from `make trim-sweep`. The figures below come from the run of commit a0da54b on 2026-12-25, which took 1187 s (about 20 minutes with its own trim sweep, on a machine shared with other runs) and drew every curve. The curves of the biquad are byte for byte those of the earlier run of commit 3b0a93c.
+Every PNG in this section is written by `make plots` (estra/plots.py) from its own `signoff sim` runs under build/plots and from `make trim-sweep`. The figures below come from the run of commit 1b0506d on 2026-12-25, which took 970 s with its own trim sweep, on a machine shared with other runs, and drew every curve.
 
 ![magnitude response after trim](plot_response.png)
 
-The magnitude response after trim at 27 C at tt (code 6), slow_cold (code 0) and fast_hot (code 14), with the ideal 1.00 MHz Butterworth dashed, is from the trim bench (source: extracted). Above the corner the filter sits 0.4 to 0.8 dB above the ideal response at 2 MHz and 0.5 to 1.8 dB above it at 10 MHz.
+The magnitude response after trim at 27 C at tt (code 5), slow_cold (code 0) and fast_hot (code 13), with the ideal 1.00 MHz Butterworth dashed, is from the trim bench (source: extracted). Its Q, fitted to the magnitude from 10 kHz to 3 MHz, is 0.7067, 0.7143 and 0.7000. Above the corner the filter sits 0.1 to 0.3 dB above the ideal response at 2 MHz, mostly because each trimmed corner lands 0.9 to 1.8 % above 1.00 MHz, and 0.1 to 1.2 dB above it at 10 MHz.
 
 ![-3 dB frequency against trim code](plot_trim_codes.png)
 
@@ -143,59 +143,59 @@ The -3 dB frequency of every code at each corner's own temperature is from `make
 
 ![output spectrum of the 100 kHz tone](plot_hd3_spectrum.png)
 
-The output spectrum of the 100 kHz tone at 1.2 Vpp differential at tt is from the hd3 bench's transient, over its last five periods (source: extracted). The odd harmonics dominate (HD3 -102.0 dBc, HD5 -115.6 dBc, HD7 -127.5 dBc), and HD2 lies at -140.3 dBc, close to the transient's numerical floor.
+The output spectrum of the 100 kHz tone at 1.2 Vpp differential at tt is from the hd3 bench's transient, over its last five periods (source: extracted). The odd harmonics dominate (HD3 -105.6 dBc, HD5 -125.4 dBc, HD7 -147.4 dBc), and HD2 lies at -140.3 dBc, close to the transient's numerical floor.
 
 ![output noise density](plot_noise.png)
 
-The differential output noise density after trim at tt, with its integral from 1 kHz to 2 MHz in the legend, is from the noise bench (source: extracted). The density lies between 59 and 67 nV/rtHz from 30 to 500 kHz, rises to 187 nV/rtHz at 1 kHz and falls with the filter's response to 22 nV/rtHz at 2 MHz. The integral (67.0 uVrms) is the noise bench's own figure.
+The differential output noise density after trim at tt, with its integral from 1 kHz to 2 MHz in the legend, is from the noise bench (source: extracted). The density lies between 61 and 67 nV/rtHz from 30 to 500 kHz, rises to 182 nV/rtHz at 1 kHz and falls with the filter's response to 22 nV/rtHz at 2 MHz. The integral (68.5 uVrms at code 5) is the noise bench's own figure.
 
 ![loop gain and phase](plot_loop_gain.png)
 
-The return ratios of the differential loop and the common-mode feedback loop of both op-amps in the filter at tt are computed with estra.loopgain from the stability bench's injection runs, as the bench does, and the legend gives each loop's phase margin (source: extracted). The phase is shifted by whole turns so that its distance above -180 deg at the crossover is the margin.
+The return ratios of the differential loop and the common-mode feedback loop of both op-amps in the filter at tt are computed with estra.loopgain from the stability bench's injection runs, as the bench does, and the legend gives each loop's phase margin (source: extracted). The phase is shifted by whole turns so that its distance above -180 deg at the crossover is the margin. The curves are at the default code. The bench also breaks both loops at codes 0 and 15, where an off unit loads the output and code 0 gives the lowest margins (doc/design-notes.md, Stability at the bank's end codes).
 
 ![cascade and biquad](plot_cascade.png)
 
-The cascade's trimmed response at tt, from the cascade_ac bench, is drawn with the biquad's from the trim bench (source: extracted). Both fall 3 dB near 1 MHz, and the cascade falls 23.2 dB at 2 MHz and 46.9 dB at 4 MHz, against 11.9 and 23.4 dB for the biquad.
+The cascade's trimmed response at tt, from the cascade_ac bench, is drawn with the biquad's from the trim bench (source: extracted). Both fall 3 dB near 1 MHz, and the cascade falls 23.5 dB at 2 MHz and 47.5 dB at 4 MHz, against 12.0 and 23.6 dB for the biquad.
 
 ## Trim
 
-The bank is C = 7.5 pF + code x 0.40 pF on each of the four integrator capacitors, code 0 to 15. The trim procedure takes one AC sweep at 27 C with the default code, computes the capacitance that lands 1.00 MHz from the measured -3 dB frequency (which follows 1/C when both codes move together), rounds to the nearest code and applies it to both integrators.
+The bank is C = 7.5 pF + code x 0.40 pF on each of the four integrator capacitors, code 0 to 15. An off unit's bottom plate is held at vdd by a pfet_01v8 on its own bit, so no node of the bank floats in any code, and the off units then load the op-amp's output (about 6 pF at code 0). The trim procedure takes one AC sweep at 27 C with the default code, computes the capacitance that lands 1.00 MHz from the measured -3 dB frequency (which follows 1/C when both codes move together), rounds to the nearest code and applies it to both integrators.
 
-The -3 dB frequency of each code on the model filter, each corner at its own temperature, is from `make trim-sweep` on commit 8596afd on 2026-12-25, with the model's parameters from the extracted op-amp at each corner (source: model). The run took 323 s.
+The -3 dB frequency of each code on the model filter, each corner at its own temperature, is from the `make trim-sweep` that `make plots` ran on commit 1b0506d on 2026-12-25, with the model's parameters from the extracted op-amp at each corner (source: model). The sweep took 183 s. At one code at tt and one at slow_cold the model filter's operating point came from ngspice's transient fallback, and Newton from that state converged, so those codes were read on a DC solution.
 
 | code | tt (MHz) | slow_cold (MHz) | fast_hot (MHz) |
 |---|---|---|---|
-| 0 | 1.2972 | 1.0394 | 1.6837 |
-| 1 | 1.2306 | 0.9859 | 1.5963 |
-| 2 | 1.1703 | 0.9377 | 1.5176 |
-| 3 | 1.1157 | 0.8940 | 1.4463 |
-| 4 | 1.0660 | 0.8542 | 1.3813 |
-| 5 | 1.0205 | 0.8178 | 1.3219 |
-| 6 | 0.9788 | 0.7843 | 1.2674 |
-| 7 | 0.9403 | 0.7535 | 1.2172 |
-| 8 | 0.9047 | 0.7251 | 1.1710 |
-| 9 | 0.8719 | 0.6987 | 1.1280 |
-| 10 | 0.8411 | 0.6742 | 1.0881 |
-| 11 | 0.8127 | 0.6513 | 1.0510 |
-| 12 | 0.7859 | 0.6300 | 1.0163 |
-| 13 | 0.7610 | 0.6099 | 0.9838 |
-| 14 | 0.7375 | 0.5912 | 0.9534 |
-| 15 | 0.7154 | 0.5735 | 0.9247 |
+| 0 | 1.2937 | 1.0358 | 1.6782 |
+| 1 | 1.2262 | 0.9818 | 1.5901 |
+| 2 | 1.1653 | 0.9331 | 1.5108 |
+| 3 | 1.1102 | 0.8890 | 1.4390 |
+| 4 | 1.0601 | 0.8488 | 1.3737 |
+| 5 | 1.0144 | 0.8122 | 1.3142 |
+| 6 | 0.9725 | 0.7786 | 1.2596 |
+| 7 | 0.9339 | 0.7476 | 1.2092 |
+| 8 | 0.8981 | 0.7191 | 1.1628 |
+| 9 | 0.8651 | 0.6927 | 1.1200 |
+| 10 | 0.8344 | 0.6681 | 1.0800 |
+| 11 | 0.8058 | 0.6453 | 1.0429 |
+| 12 | 0.7792 | 0.6238 | 1.0082 |
+| 13 | 0.7542 | 0.6039 | 0.9758 |
+| 14 | 0.7307 | 0.5851 | 0.9453 |
+| 15 | 0.7088 | 0.5675 | 0.9168 |
 
-These are not the codes that the trim procedure picks, because the procedure trims at 27 C and the code is then held over temperature. At slow_cold it picks code 0 (1.0139 MHz at 27 C on the transistors), which the model reads at 1.0394 MHz at -40 C, while code 1 would give 0.9859 MHz there.
+These are not the codes that the trim procedure picks, because the procedure trims at 27 C and the code is then held over temperature. At slow_cold it picks code 0 (1.0131 MHz at 27 C on the transistors), which the model reads at 1.0358 MHz at -40 C, while code 1 would give 0.9818 MHz there. At tt it picks code 5 and at fast_hot code 13.
 
 ## Model and two-tone IM3
 
 The model replaces each op-amp by the Verilog-A view in model/estra_opamp.va (finite gain, dominant and second pole, a cubic input term and a sharp output limit, with the output common mode at vcm). Its parameters are taken at each corner from block simulations of the extracted op-amp loaded like OTA2, in the same run as the comparison (the model bench). The output limit comes from a slow ramp of the block's input. In the run of commit 699b1ab the model's -3 dB frequency lies within 0.19 % of the transistor filter's (extracted op-amps) at every corner, with A0 168.4, 168.2 and 158.9 dB, gain-bandwidth 29.7, 29.6 and 30.2 MHz and an output limit of 1.73, 1.33 and 1.91 V differential at tt, slow_cold and fast_hot (source: model parameters from extracted).
 
-`make im3` applies two tones at 90 and 110 kHz, 0.3 V differential peak each, to the model filter and to the transistor filter with extracted op-amps at tt and the default code, and reads the third-order products at 70 and 130 kHz over two periods of 10 kHz. From the run of commit 8596afd on 2026-12-25 (604 s, of which 92 s for the block simulation and the model filter and the rest for the transistor filter):
+`make im3` applies two tones at 90 and 110 kHz, 0.3 V differential peak each, to the model filter and to the transistor filter with extracted op-amps at tt and the default code, and reads the third-order products at 70 and 130 kHz over two periods of 10 kHz. From the run of commit 1b0506d on 2026-12-25 (558 s, most of it in the transistor filter's transient):
 
 | filter | tone at 90 kHz | tone at 110 kHz | IM3 at 70 kHz | IM3 at 130 kHz | source |
 |---|---|---|---|---|---|
-| model | 0.2997 V | 0.2996 V | -106.0 dBc | -105.1 dBc | model |
-| transistors | 0.2997 V | 0.2996 V | -111.2 dBc | -109.5 dBc | extracted |
+| model | 0.29997 V | 0.29995 V | -110.1 dBc | -108.3 dBc | model |
+| transistors | 0.29999 V | 0.29997 V | -120.3 dBc | -115.1 dBc | extracted |
 
-The model reads 4 to 5 dB above the transistors. Its cubic term is fitted to the block's HD3 at 100 kHz and 1.2 Vpp (-104.2 dBc on the transistors, -104.4 dBc on the model), a single point, so it does not follow the op-amp's nonlinearity at other levels and frequencies exactly. The model is therefore a pessimistic estimate of IM3 at this level.
+The model reads 7 to 10 dB above the transistors. Its cubic term is fitted to the block's HD3 at 100 kHz and 1.2 Vpp (-104.4 dBc on the model), a single point, so it does not follow the op-amp's nonlinearity at other levels and frequencies exactly. The model is therefore a pessimistic estimate of IM3 at this level.
 
 ## Error budget
 

@@ -200,6 +200,8 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 - 2026-12-25, `make plots` on commit 3b0a93c took 1195 s (its trim sweep 289 s, then the trim, hd3, noise and stability runs) and failed, as it must, on the cascade curve, because signoff/estra.toml has no cascade_ac bench on this branch. Every other curve was drawn, each PNG 800 x 500 px and 27 to 71 kB.
 - 2026-12-25, fresh clone of commit 829793a: `make plots` (with its `make trim-sweep`) took 15.3 minutes and `make im3` 7.6 minutes, run side by side, both exit 0. Every PNG came out byte for byte as committed, and the IM3 figures equal those of commit 8596afd.
 
+- 2026-12-25, `make plots` on commit 1b0506d (970 s, with its own trim sweep of 183 s) and `make im3` on the same commit (558 s), after the 5.73 um resistors and the parked bank units: every curve was drawn. In the trim sweep the model filter's operating point came from the transient fallback at one code at tt and one at slow_cold, and Newton from that state converged at both (51 nodes set), so no code was read on the fallback. The two-tone products read -110.1 and -108.3 dBc on the model and -120.3 and -115.1 dBc on the transistors, against -106.0 and -105.1 dBc and -111.2 and -109.5 dBc on commit 8596afd.
+
 ## Matched I/Q pair
 
 estra_iq (design/estra_iq.spice) places two estra_lpf channels side by side. One 4-bit code (trim_0 to trim_3) drives both integrators of both channels, each channel has its own bias pin (ibias_i, ibias_q), and vcm, vdd and vss are shared. The trim procedure takes one AC sweep of the I channel at 27 C with the default code and applies the nearest code to both channels, because channels trimmed apart could sit a code step apart.
