@@ -1,7 +1,7 @@
 Design review of the ESTRA plan
 ===============================
 
-The plan was reviewed against the specification before design work, by reading and hand calculation. A second set of cases came later from another reading of the plan. Each finding below names the case that fails, its severity, the fix that the design carries and the bench or test that covers it. The status column gives the result of the whole sign-off runs of commit 699b1ab on 2026-12-25 (`signoff run` of signoff/estra_opamp.toml and signoff/estra.toml, both SIGNOFF PASS), with the extracted op-amp in both integrators, unless a row names another run. The BR rows come from a later review of the parts beyond the specification (the fourth-order cascade and the matched I/Q pair), and their status is from the whole sign-off run of commit a02b237 on 2026-12-25 (`make signoff`, both configurations SIGNOFF PASS).
+The plan was reviewed against the specification before design work, by reading and hand calculation. A second set of cases came later from another reading of the plan. Each finding below names the case that fails, its severity, the fix that the design carries and the bench or test that covers it. The status column gives the result of the whole sign-off runs of commit 699b1ab on 2026-12-25 (`signoff run` of signoff/estra_opamp.toml and signoff/estra.toml, both SIGNOFF PASS), with the extracted op-amp in both integrators, unless a row names another run. The BR rows come from a later review of the parts beyond the specification (the fourth-order cascade and the matched I/Q pair), and their status is from the whole sign-off run of commit a02b237 on 2026-12-25 (`make signoff`, both configurations SIGNOFF PASS). The FR rows come from the review of the signed-off filter, and their status is from the clean-clone .ci/run of commit 1225d5c on 2026-12-25 (both configurations SIGNOFF PASS) unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +162,7 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - Every filter resistor is 2.85 um wide, and the I/Q rows are 0.05 dB and 0.5 deg.
      - iq_gain_match and iq_phase_match (iq_ac bench, 10 samples at tt); `make iq-sources` for the width and the source of the phase
-     - met at tt, 0.048 dB and 0.36 deg; per sigma 0.024 dB (2.85 um) against 0.054 dB (1 um), and the phase set by the op-amps (0.19 of 0.20 deg per sigma). At slow_cold one sample finds its operating point only by the transient fallback, which is not a DC solution there, and reads 0.0522 dB on a converged point from a scratch deck; open in signoff/pending
+     - met at tt, 0.048 dB and 0.36 deg; per sigma 0.024 dB (2.85 um) against 0.054 dB (1 um), and the phase set by the op-amps (0.19 of 0.20 deg per sigma). At slow_cold one sample read 0.0522 dB on a converged point from a scratch deck, which FR-07 closes with wider resistors
    * - BR-04
      - The new rows push CI past 30 minutes.
      - serious
@@ -175,3 +175,33 @@ The plan was reviewed against the specification before design work, by reading a
      - The crosstalk row is a transient with vdd and vss shared through 1 ohm and vcm through 10 kohm, read by FFT on Q's differential output at 500 kHz and 1 MHz, on fixed-seed mismatch samples.
      - iq_crosstalk (iq_crosstalk bench, two samples, since the sign-off tool runs a samples row on two or more)
      - met, -178.2 dB at tt; the shared rails move 2 to 4 uV, so the figure is far below the row and is not limited by the record
+   * - FR-01
+     - The Q row takes the gain at the -90 deg point, which the op-amps' 3 deg of excess phase moves 4 % below w0, so it read 0.4 to 1.4 % while the magnitude of the trimmed filter fits Q = 0.668, 0.678 and 0.662.
+     - serious
+     - Q by a least-squares fit of the magnitude from 10 kHz to 3 MHz with its gain, f0 and Q free, and RQ of the biquad and of both cascade sections recentred on it between slow_cold and fast_hot.
+     - q_trimmed, cascade_q_a and cascade_q_b at every corner; the fit's tests (known Q with and without 3 deg of delay and with a gain of 1.015, a short or garbled sweep, a fourth-order response)
+     - met, 1.01 % at worst (slow_cold), sections A and B 1.01 % and 1.68 %
+   * - FR-02
+     - With Q raised to 0.707 the default code at fast_hot reads 1.389 MHz and needs 13.75 pF against the bank's 13.5 pF.
+     - serious
+     - Every resistor lengthened with RQ (R 15.68 kohm), each length solved from the kit's model at 5.73 um; the trimmed codes are 5 (tt), 0 (slow_cold) and 13 (fast_hot).
+     - f3db_trimmed and the trim code at every corner and crossing
+     - met, 1.75 % at worst; 2.05 % at worst over the crossings of commit c64089f, where fast devices with high passives read -24.3 % untrimmed
+   * - FR-03
+     - A deck cannot see ngspice's transient fallback, so a deck bench could print a figure from a state that is not a DC solution.
+     - serious
+     - opamp_gain, hd3, cascade_hd3, iq_crosstalk, blocker and the crossings' hd3_code read their ngspice log after each run and fail on the fallback; a command bench solves a fallback again by Newton from its state and fails if Newton does not converge.
+     - tests of the log reader and of the re-solve on a deck in tests/cases that really falls back; the logs of the whole run
+     - met, no log of the run shows the fallback; in `make plots` of commit 1b0506d the model filter fell back at two codes of the trim sweep and Newton converged at both; the cascade's stability deck at slow_cold falls back and Newton fails there, so that bench fails (open in signoff/pending)
+   * - FR-06
+     - An off unit's bottom plate floats, so the solver's fallback left it forward-biased at slow_cold, and at 85 C its switch junction rectifies the output swing and pumps the node up.
+     - serious
+     - A pfet_01v8 on each bit holds an off unit's plate at vdd; the stability bench breaks the differential and common-mode loops again at codes 0 and 15.
+     - hd3 at fast_hot, the crossing run's hd3_code at codes 0 and 15, the stability bench at codes 0, 6 and 15 at every corner
+     - met, HD3 -108.2 dBc at fast_hot with code 0 (crossings of commit c64089f, -75.6 dBc floating); lowest differential margin 68.1 deg at fast_hot with code 0 (70.0 at code 6, 75.3 at code 15)
+   * - FR-07
+     - One of 10 I/Q samples reads 0.0522 dB at slow_cold on a converged operating point against 0.05 dB.
+     - serious
+     - Every filter resistor 5.73 um wide.
+     - iq_gain_match at tt in CI and at slow_cold and fast_hot in `make iq-corners`; `make iq-sources` for the width
+     - met, 0.0166 dB at tt, 0.0180 dB at slow_cold and 0.0162 dB at fast_hot (commit 0636a4e); 0.0088 dB per sigma at 1 MHz against 0.0139 dB with 2.85 um resistors

@@ -49,52 +49,52 @@ doc/estra_opamp_layout.png is rendered from the GDS by `make layout-png` (layout
 
 ## Results
 
-The whole sign-off run of commit a02b237 on 2026-12-25 (`make signoff`, 19 minutes on 8 cores for both) ended SIGNOFF PASS for both configurations: signoff/estra_opamp.toml (the drawn op-amp: DRC, LVS, its block bench on the extracted netlist and the layout fault) and signoff/estra.toml (the filter, the cascade and the I/Q pair), with every locked row met at tt, slow_cold and fast_hot and the extracted op-amp in both integrators. The worst corner of each row, each figure marked by the netlist it came from:
+The whole .ci/run on a clean clone of commit 1225d5c on 2026-12-25, with an empty HOME, ended SIGNOFF PASS for both configurations: signoff/estra_opamp.toml (the drawn op-amp: DRC, LVS, its block bench on the extracted netlist and the layout fault) and signoff/estra.toml (the filter, the cascade and the I/Q pair), with every locked row met at tt, slow_cold and fast_hot and the extracted op-amp in every integrator. The worst corner of each row, each figure marked by the netlist it came from:
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
-| op-amp DC gain in the network | 90 dB min | 153.7 dB | fast_hot | extracted |
-| the same, 10 mismatch samples | 90 dB min | 123.5 dB | tt | extracted |
-| op-amp DC gain at typical (stretch) | 110 dB min | 164.0 dB | tt | extracted |
-| differential phase margin | 55 deg min | 77.3 deg | fast_hot | extracted |
-| CMFB phase margin | 45 deg min | 83.6 deg | fast_hot | extracted |
+| op-amp DC gain in the network | 90 dB min | 154.3 dB | fast_hot | extracted |
+| the same, 10 mismatch samples | 90 dB min | 122.4 dB | tt | extracted |
+| op-amp DC gain at typical (stretch) | 110 dB min | 164.6 dB | tt | extracted |
+| differential phase margin, codes 0, 6 and 15 | 55 deg min | 68.1 deg | fast_hot, code 0 | extracted |
+| CMFB phase margin, codes 0, 6 and 15 | 45 deg min | 79.1 deg | fast_hot, code 0 | extracted |
 | auxiliary loop margins | 45 deg min | 61.1 deg | tt | extracted |
-| -3 dB frequency after trim at 27 C | 3 % max | 1.93 % | tt | extracted |
-| -3 dB frequency at -40 and 85 C, code held | 10 % max | 4.91 % | tt | extracted |
-| -3 dB frequency at the default code | +-5 % at tt | -1.93 % | tt | extracted |
-| HD3 at 100 kHz, 1.2 Vpp differential | -66 dBc max | -80.1 dBc | fast_hot | extracted |
-| output noise, 1 kHz to 2 MHz | 150 uVrms max | 70.7 uVrms | fast_hot | extracted |
+| -3 dB frequency after trim at 27 C | 3 % max | 1.75 % | tt | extracted |
+| -3 dB frequency at -40 and 85 C, code held | 10 % max | 4.44 % | tt | extracted |
+| -3 dB frequency at the default code | +-5 % at tt | -2.47 % | tt | extracted |
+| HD3 at 100 kHz, 1.2 Vpp differential | -66 dBc max | -99.0 dBc | slow_cold | extracted |
+| output noise, 1 kHz to 2 MHz | 150 uVrms max | 71.6 uVrms | fast_hot | extracted |
 | supply power | 5.0 mW max | 3.46 mW | tt | extracted |
-| start-up time | 20 us max | 0.05 us | fast_hot | extracted |
-| model against transistors, -3 dB frequency | 2 % max | 0.19 % | tt | model against extracted |
+| start-up time | 20 us max | 0.04 us | slow_cold | extracted |
+| model against transistors, -3 dB frequency | 2 % max | 0.31 % | fast_hot | model against extracted |
 | drawn op-amp alone in its block bench, DC gain | 90 dB min | 158.7 dB | fast_hot | extracted |
 
-The bias block, the trim banks and the filter's resistors are simulated from their schematics in every run. The dynamic range stretch row is met (75.6 dB at fast_hot) and the untrimmed spread stretch row misses at fast_hot (+30.8 %, trimmed to 1.43 %). The project's own rows (Q after trim within 3 % of 0.707, the model's gain-bandwidth within 25 to 40 MHz, start-up from the dead state, the output common mode with a fixed bias, the two readings of OTA2's gain, the drawn op-amp's bias pin) are met at every corner. The four planted faults were caught in those runs: one Miller unit a side (model_gbw), the start-up pull-downs on vss (startup_from_dead_state), one Miller unit left off its wire in the layout (lvs), and the cascade's two sections in the other order (cascade_node_gain, 1.36 of full scale near 0.87 MHz in a scratch run at tt). doc/datasheet.md has every figure at every corner, the trim codes, the model, the error budget and the curves.
+The bias block, the trim banks and the filter's resistors are simulated from their schematics in every run. The dynamic range stretch row is met (75.5 dB at fast_hot) and the untrimmed spread stretch row misses at fast_hot (+30.2 %, trimmed to 0.88 %). The blocker stretch row (two blockers at 1.5 and 2.5 MHz at full-scale input level, product at 0.5 MHz) misses at every corner, -55.7 dBFS at fast_hot against -66 dBFS, and the first op-amp's first stage sets it (doc/design-notes.md, Out-of-band blocker). The project's own rows (Q after trim within 3 % of 0.707 by a fit of the magnitude, 1.01 % at worst, the model's gain-bandwidth within 25 to 40 MHz, start-up from the dead state, the output common mode with a fixed bias, the two readings of OTA2's gain, the drawn op-amp's bias pin) are met at every corner. The four planted faults were caught in that run: one Miller unit a side (model_gbw), the start-up pull-downs on vss (startup_from_dead_state), one Miller unit left off its wire in the layout (lvs), and the cascade's two sections in the other order (cascade_node_gain, 1.38 to 1.41 of full scale). No log of the run shows an operating point from ngspice's transient fallback. doc/datasheet.md has every figure at every corner, the trim codes, the model, the error budget and the curves.
 
 The fourth-order cascade and the matched I/Q pair reuse the blocks above, with extracted op-amps, and their rows are the project's own. Their worst figures in the same run:
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
-| cascade -3 dB frequency after trim at 27 C | 3 % max | 1.97 % | tt | extracted |
-| the same at -40 and 85 C, code held | 10 % max | 4.71 % | tt | extracted |
-| cascade passband above DC | 0.3 dB max | 0.00 dB | every corner | extracted |
-| cascade attenuation at 2 MHz, trimmed | 22 dB min | 22.5 dB | slow_cold | extracted |
-| cascade attenuation at 4 MHz, trimmed | 45 dB min | 46.3 dB | fast_hot | extracted |
-| section A Q against 0.541 | 3 % max | 1.42 % | fast_hot | extracted |
-| section B Q against 1.307 | 3 % max | 1.71 % | slow_cold | extracted |
-| largest inner op-amp output | 1.0 of full scale max | 0.99994 | every corner | extracted |
-| cascade HD3 at 100 kHz, 1.2 Vpp | -66 dBc max | -74.8 dBc | fast_hot | extracted |
-| cascade output noise, trimmed | 150 uVrms max | 110.2 uVrms | fast_hot | extracted |
+| cascade -3 dB frequency after trim at 27 C | 3 % max | 1.60 % | tt | extracted |
+| the same at -40 and 85 C, code held | 10 % max | 4.12 % | tt | extracted |
+| cascade passband above DC | 0.3 dB max | 0.06 dB | slow_cold | extracted |
+| cascade attenuation at 2 MHz, trimmed | 22 dB min | 23.5 dB | tt | extracted |
+| cascade attenuation at 4 MHz, trimmed | 45 dB min | 47.4 dB | fast_hot | extracted |
+| section A Q against 0.541 (magnitude fit) | 3 % max | 1.01 % | slow_cold | extracted |
+| section B Q against 1.307 (magnitude fit) | 3 % max | 1.68 % | fast_hot | extracted |
+| largest inner op-amp output | 1.0 of full scale max | 0.99993 | every corner | extracted |
+| cascade HD3 at 100 kHz, 1.2 Vpp | -66 dBc max | -93.0 dBc | slow_cold | extracted |
+| cascade output noise, trimmed | 150 uVrms max | 112.0 uVrms | fast_hot | extracted |
 | cascade supply power | 10 mW max | 6.93 mW | tt | extracted |
 | cascade start-up | 20 us max | 0.03 us | tt (CI) | extracted |
-| cascade differential phase margin, four op-amps | 55 deg min | 91.3 deg | tt (CI) | extracted |
-| I/Q gain difference at 0.1, 0.5 and 1 MHz, 10 samples | 0.05 dB max | 0.048 dB | tt | extracted |
-| I/Q phase difference, 10 samples | 0.5 deg max | 0.36 deg | tt | extracted |
-| I/Q image rejection from the two (stretch) | 45 dB min | 49.4 dB | tt | extracted |
-| I/Q crosstalk, 2 samples | -60 dB max | -178.2 dB | tt | extracted |
-| I/Q supply power, 2 samples | 10 mW max | 6.86 mW | tt | extracted |
+| cascade differential phase margin, four op-amps | 55 deg min | 82.8 deg | tt (CI) | extracted |
+| I/Q gain difference at 0.1, 0.5 and 1 MHz, 10 samples | 0.05 dB max | 0.0166 dB | tt | extracted |
+| I/Q phase difference, 10 samples | 0.5 deg max | 0.27 deg | tt | extracted |
+| I/Q image rejection from the two (stretch) | 45 dB min | 52.3 dB | tt | extracted |
+| I/Q crosstalk, 2 samples | -60 dB max | -175.5 dB | tt | extracted |
+| I/Q supply power, 2 samples | 10 mW max | 7.08 mW | tt | extracted |
 
-The cascade's start-up and phase margin rows and every I/Q row run at tt in CI, so that CI stays under 30 minutes. `make cascade-corners` and `make iq-corners` run them at slow_cold and fast_hot, and their figures are in doc/datasheet.md. There the cascade's rows are met at fast_hot (phase margin 77.4 deg), but at slow_cold the cascade's stability deck and one I/Q mismatch sample find their operating point only through ngspice's transient fallback, which need not be a DC solution, so their figures there are not valid. On a converged point that I/Q sample still misses the gain difference (0.0522 dB against 0.05 dB). Both stand open in signoff/pending.
+The cascade's start-up and phase margin rows and every I/Q row run at tt in CI, so that CI stays under 30 minutes. `make cascade-corners` and `make iq-corners` run them at slow_cold and fast_hot, and their figures are in doc/datasheet.md. Every one of them is met there, except the cascade's phase margin at slow_cold, where the cascade's stability deck finds no converged operating point with the 5.73 um resistors: every sweep falls back to ngspice's transient operating point, Newton from that state fails, and the bench fails without a figure. It stands open in signoff/pending.
 
 ## Getting started
 
@@ -126,8 +126,8 @@ Run the tests and the whole sign-off, which is the project's test command:
 | `make layout` | draws the op-amp in batch Magic and writes build/layout/estra_opamp.gds |
 | `make layout-png` | renders doc/estra_opamp_layout.png from that GDS with KLayout |
 
-CI runs `.ci/run`, which installs the Python packages, checks that every tool is on the PATH (it fails when magic, netgen or klayout is missing), prints the open items of signoff/pending and calls `make check`. That builds the model and the layout from source and runs `signoff run` on every configuration in signoff/, the drawn op-amp's first. On a clean clone of commit cb5b21d with an empty HOME the whole of .ci/run took 14.5 minutes (868 s) on 8 cores (17 minutes for commit 829793a, whose code is the same), with the cascade and the I/Q pair in signoff/estra.toml, and both configurations ended SIGNOFF PASS.
+CI runs `.ci/run`, which installs the Python packages, checks that every tool is on the PATH (it fails when magic, netgen or klayout is missing), prints the open items of signoff/pending and calls `make check`. That builds the model and the layout from source and runs `signoff run` on every configuration in signoff/, the drawn op-amp's first. On a clean clone of commit 1225d5c with an empty HOME the whole of .ci/run took 17.7 minutes (1063 s) on 8 cores, with the cascade, the I/Q pair, the blocker bench and the stability bench at three codes in signoff/estra.toml, and both configurations ended SIGNOFF PASS.
 
 ## Open items
 
-signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, with its reason, and CI prints it. Every part of the specification is built. Four rows stand there. One is for the sign-off tool: its values.csv marks every filter row "schematic", because the bias block and the trim banks stay schematics beside the extracted op-amp. One is a bench check not built yet: the benches still accept an operating point that ngspice takes from its transient fallback. Two are outside CI, at slow_cold. The cascade's stability bench finds no converged operating point there. One of 10 I/Q mismatch samples finds none either, and on a converged point from a scratch deck it reads 0.0522 dB against 0.05 dB (doc/design-notes.md).
+signoff/pending lists every row that is not met yet and every part of the specification that is not built yet, with its reason, and CI prints it. Every part of the specification is built. Two rows stand there. One is for the sign-off tool: its values.csv marks every filter row "schematic", because the bias block and the trim banks stay schematics beside the extracted op-amp. The other is outside CI: the cascade's stability bench at slow_cold finds no converged operating point with the 5.73 um resistors, so that corner of the cascade's phase margin row has no valid figure (three attempts in doc/design-notes.md, under Fourth-order cascade).

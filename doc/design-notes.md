@@ -32,6 +32,7 @@ Margins in deg from `signoff sim signoff/estra.toml stability --corner CORNER -j
 Every row is met at every corner, and code 0 sets pm_differential and pm_cmfb at all three. The runs were made two at a time beside other work on the shared 8 cores, and none of their logs holds the transient fallback. The bench's minutes stays at 20, about twice the slow_cold time. At fast_hot the differential margin at code 6 (70.62 deg) lies 6.7 deg below the 77.3 deg of the sign-off run of commit a02b237, which came before the units were parked. The off units' 3.6 pF on each output at code 6 is the likely cause, and the earlier design was not rerun to confirm it.
 
 - 2026-12-25, stability bench with the end codes, first cut with one session step a code (`signoff sim signoff/estra.toml stability --corner fast_hot -j 1`): the 72 AC runs of code 6 took longer than the session's 900 s guard (10 to 15 s a run, each operating point by dynamic gmin stepping, on 8 loaded cores), and the bench stopped with "no answer after 900 s". Fix: each loop is a session step of its own, so the guard times one loop's two sweeps. fast_hot then took 753 s in all.
+- 2026-12-25, bank off units floating: an off unit's bottom plate had no DC path but its off switch, so the solver's transient fallback once left one bank's plates 0.58 V under their summing node at slow_cold, and at 85 C the off switch's drain junction rectified the output swing (HD3 -75.6 dBc at fast_hot with code 0 in the crossing runs of commit 699b1ab). Fix (commit cbe0e73): a pfet_01v8 on each bit (W = 2, 4, 8 and 16 um, L = 0.5 um, source on vdd, gate on the bit) holds an off unit's plate at vdd, so every junction of the bank stays reverse-biased. W = 2 um reads 6.2 kohm at ss, 1.62 V and -40 C in a scratch deck, about 2.5 ns with its 0.4 pF unit. The crossing runs of commit c64089f then read -108.2 dBc at fast_hot with code 0, and the differential margin at fast_hot reads 70.0 deg at code 6 and 68.1 deg at code 0 in the CI run of commit 69a5bc3, against 77.3 deg at code 6 with the units floating (run of commit a02b237), because the off units now load the output (Stability at the bank's end codes).
 
 ## Op-amp core
 
@@ -164,6 +165,8 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 
 - 2026-12-25, whole .ci/run on a clean clone of commit 829793a with an empty HOME, with the cascade and the I/Q pair in signoff/estra.toml: 1035 s (17 minutes) on 8 cores, 100 CPU-minutes, both configurations SIGNOFF PASS. `make signoff` on commit a02b237 took 19 minutes beside a `make plots` run on two cores. The biquad alone took 701 s for the whole .ci/run on commit c0c3421.
 - 2026-12-25, whole .ci/run on a clean clone of commit cb5b21d (the code of 829793a, after the check and the nodeset were taken back): 868 s on 8 cores, 80 CPU-minutes, both configurations SIGNOFF PASS, and no log of its sign-off runs holds the transient fallback.
+- 2026-12-25, whole .ci/run on a clean clone of commit 69a5bc3 with an empty HOME, with the stability bench at three codes and the blocker bench: 1317 s (22 minutes) on 8 cores, 135 CPU-minutes, beside a one-core `make im3` for its first 4 minutes. signoff/estra_opamp.toml ended SIGNOFF PASS and every row of signoff/estra.toml was met (36 of 36 items), but its faults check failed, because the cascade fault's patch no longer applied to the resized design/estra_lpf4.spice, and a patch that does not apply is no catch. Fix: the patch was made again on the new file (commit 1225d5c); in a fault run of it the inner op-amp output reads 1.38 to 1.41 of full scale.
+- 2026-12-25, whole .ci/run on a clean clone of commit 1225d5c with an empty HOME: 1063 s (17.7 minutes) on 8 cores, 114 CPU-minutes, both configurations SIGNOFF PASS, every figure equal to that of the run of commit 69a5bc3, the cascade fault caught (inner op-amp output 1.38 to 1.41 of full scale), and no log of its sign-off runs holds the transient fallback.
 
 ## Measurement code
 
