@@ -66,6 +66,34 @@ def test_schematic_and_flat_netlist_give_one_margin(tmp_path, needs_ngspice):
     assert results[1].phase_margin == pytest.approx(results[0].phase_margin, abs=1e-3)
 
 
+def build_diode(case, bench):
+    netlist = loopgain.Netlist((CASES / case).read_text(), case)
+    entry = bench.read_table("diode aux single . d gates")[0]
+    return netlist, bench.build(netlist, entry, "xtop.xamp", top="fbtop")
+
+
+@pytest.mark.parametrize("case", ["diode_load.spice", "diode_load_source_first.spice"])
+def test_gate_rule_keeps_every_diode_finger_on_the_driver_side(case):
+    # extraction may name either diffusion of a finger first, so a diode can read drain on the rail
+    netlist, loop = build_diode(case, load_bench())
+    print(f"{case}: loads {loop.probes[0].loads}")
+    assert loop.probes[0].loads == ["m3:g"]
+    assert "m3 out tian_diode_amp_b 0 0 nch" in netlist.text()
+
+
+def test_diode_finger_written_source_first_gives_the_same_margin(tmp_path, needs_ngspice):
+    bench = load_bench()
+    results = []
+    for case in ("diode_load.spice", "diode_load_source_first.spice"):
+        netlist, loop = build_diode(case, bench)
+        folder = tmp_path / case.removesuffix(".spice")
+        results.append(simulate(folder, netlist, "vdd vdd 0 dc 1.8\nxtop out vdd fbtop", [loop])[loop.name])
+    print(f"drain first {results[0]}, source first {results[1]}")
+    assert results[0].crosses and results[0].gain_db > 15
+    assert results[1].gain_db == pytest.approx(results[0].gain_db, abs=1e-6)
+    assert results[1].phase_margin == pytest.approx(results[0].phase_margin, abs=1e-3)
+
+
 @pytest.mark.parametrize("case, line, message", [
     ("gate_loads.spice", "diode aux single . mid gates", "no MOS gate"),
     ("gate_loads_flat.spice", "inner aux single xq g gates", "not found"),
