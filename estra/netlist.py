@@ -253,14 +253,18 @@ class Netlist:
         return elements
 
     def gate_loads(self, cell, net):
-        """Every MOS gate on the net whose drain is on another net, as instance:terminal."""
+        """Every MOS gate on the net whose drain and source are both on other nets, as instance:terminal.
+
+        A diode finger can be extracted with its drain on the rail and its source on the net, so
+        both diffusions are checked to keep it on the driver side.
+        """
         net = net.lower()
         loads = []
         for element in cell.elements():
             if not is_mos(element):
                 continue
-            drain, gate = element.nodes[0], element.nodes[1]
-            if gate == net and drain != net:
+            drain, gate, source = element.nodes[:3]
+            if gate == net and net not in (drain, source):
                 loads.append(f"{element.name}:{self.terminals(element)[1]}")
         return loads
 
