@@ -53,17 +53,27 @@ def test_gate_rule_picks_the_same_load_in_schematic_and_flat_netlist():
     assert "m3 out tian_inner_amp_b 0 0 nch" in flat.text()
 
 
-def test_schematic_and_flat_netlist_give_one_margin(tmp_path, needs_ngspice):
+def case_margins(tmp_path, cases, build):
+    """Margin of one loop in each case netlist, each in a folder of its own."""
     bench = load_bench()
     results = []
-    for case in ("gate_loads.spice", "gate_loads_flat.spice"):
-        netlist, loop = build_inner(case, bench)
+    for case in cases:
+        netlist, loop = build(case, bench)
         folder = tmp_path / case.removesuffix(".spice")
         results.append(simulate(folder, netlist, "vdd vdd 0 dc 1.8\nxtop out vdd fbtop", [loop])[loop.name])
-    print(f"schematic {results[0]}, flat {results[1]}")
-    assert results[0].crosses and results[0].gain_db > 20
+    return results
+
+
+def assert_one_margin(results, least_gain_db):
+    assert results[0].crosses and results[0].gain_db > least_gain_db
     assert results[1].gain_db == pytest.approx(results[0].gain_db, abs=1e-6)
     assert results[1].phase_margin == pytest.approx(results[0].phase_margin, abs=1e-3)
+
+
+def test_schematic_and_flat_netlist_give_one_margin(tmp_path, needs_ngspice):
+    results = case_margins(tmp_path, ("gate_loads.spice", "gate_loads_flat.spice"), build_inner)
+    print(f"schematic {results[0]}, flat {results[1]}")
+    assert_one_margin(results, 20)
 
 
 def build_diode(case, bench):
@@ -82,16 +92,9 @@ def test_gate_rule_keeps_every_diode_finger_on_the_driver_side(case):
 
 
 def test_diode_finger_written_source_first_gives_the_same_margin(tmp_path, needs_ngspice):
-    bench = load_bench()
-    results = []
-    for case in ("diode_load.spice", "diode_load_source_first.spice"):
-        netlist, loop = build_diode(case, bench)
-        folder = tmp_path / case.removesuffix(".spice")
-        results.append(simulate(folder, netlist, "vdd vdd 0 dc 1.8\nxtop out vdd fbtop", [loop])[loop.name])
+    results = case_margins(tmp_path, ("diode_load.spice", "diode_load_source_first.spice"), build_diode)
     print(f"drain first {results[0]}, source first {results[1]}")
-    assert results[0].crosses and results[0].gain_db > 15
-    assert results[1].gain_db == pytest.approx(results[0].gain_db, abs=1e-6)
-    assert results[1].phase_margin == pytest.approx(results[0].phase_margin, abs=1e-3)
+    assert_one_margin(results, 15)
 
 
 @pytest.mark.parametrize("case, line, message", [
