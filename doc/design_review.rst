@@ -24,7 +24,7 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - The common-mode loop is broken at net ``cmfb`` inside the op-amp, a plain net name that extraction keeps.
      - stability bench (pm_cm_deg), loop-gain tests
-     - met, pm_cm_deg 83.6 deg or more
+     - met, pm_cm_deg 63.0 deg or more (clean-clone CI run of commit e1db234)
    * - DR-03
      - vcm made from a fixed current through a resistor moves from 0.80 to 0.98 V over the corners.
      - serious
@@ -60,7 +60,7 @@ The plan was reviewed against the specification before design work, by reading a
      - serious
      - 1/f corner at or below 100 kHz, CMFB steers a split-off part of the load current.
      - pm_cmfb and output_noise at every corner
-     - met, pm_cm 83.6 deg or more, noise 70.7 uVrms or less
+     - met, pm_cm 63.0 deg or more (clean-clone CI run of commit e1db234), noise 70.7 uVrms or less
    * - DR-09
      - A dead loop never crosses 0 dB and passes a lowest-margin row.
      - serious
@@ -205,3 +205,9 @@ The plan was reviewed against the specification before design work, by reading a
      - Every filter resistor 5.73 um wide.
      - iq_gain_match at tt in CI and at slow_cold and fast_hot in `make iq-corners`; `make iq-sources` for the width
      - met, 0.0166 dB at tt, 0.0180 dB at slow_cold and 0.0162 dB at fast_hot (commit 0636a4e); 0.0088 dB per sigma at 1 MHz against 0.0139 dB with 2.85 um resistors
+   * - FR-08
+     - The CMFB break counted a source-first finger of the extracted diode as a load, reading 16 to 24 deg high.
+     - serious
+     - Loads need drain and source off the net.
+     - gate-rule tests, stability bench
+     - met, 63.0 deg (run of e1db234)

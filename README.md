@@ -57,7 +57,7 @@ The whole .ci/run on a clean clone of commit 1225d5c on 2026-12-25, with an empt
 | the same, 10 mismatch samples | 90 dB min | 122.4 dB | tt | extracted |
 | op-amp DC gain at typical (stretch) | 110 dB min | 164.6 dB | tt | extracted |
 | differential phase margin, codes 0, 6 and 15 | 55 deg min | 68.1 deg | fast_hot, code 0 | extracted |
-| CMFB phase margin, codes 0, 6 and 15 | 45 deg min | 79.1 deg | fast_hot, code 0 | extracted |
+| CMFB phase margin, codes 0, 6 and 15 | 45 deg min | 63.0 deg | fast_hot, code 0 (CI run of commit e1db234) | extracted |
 | auxiliary loop margins | 45 deg min | 61.1 deg | tt | extracted |
 | -3 dB frequency after trim at 27 C | 3 % max | 1.75 % | tt | extracted |
 | -3 dB frequency at -40 and 85 C, code held | 10 % max | 4.44 % | tt | extracted |

@@ -10,13 +10,13 @@ The corners of the sign-off run put slow devices with low supply, cold and high 
 
 ## Results
 
-These figures come from `make crossings` on commit c64089f on 2026-12-25, with the extracted op-amp in both integrators, the bank's off units parked on vdd and the 5.73 um filter resistors (17.7 minutes, the three crossings and the two code runs side by side). Every binding row was met at every crossing (51 row results met), and no log of the run shows an operating point from ngspice's transient fallback. The stability bench broke the differential and common-mode loops at codes 0, 6 and 15 and the auxiliary loops at code 6, and each margin row gives the lowest of them.
+These figures come from `make crossings` on commit c64089f on 2026-12-25, with the extracted op-amp in both integrators, the bank's off units parked on vdd and the 5.73 um filter resistors (17.7 minutes, the three crossings and the two code runs side by side). Every binding row was met at every crossing (51 row results met), and no log of the run shows an operating point from ngspice's transient fallback. The stability bench broke the differential and common-mode loops at codes 0, 6 and 15 and the auxiliary loops at code 6, and each margin row gives the lowest of them. The CMFB row comes from the stability bench alone, rerun on commit e1db234 with the command that `make crossings` gives it at each crossing, whose differential and auxiliary margins equal the rows above to the printed digit.
 
 | row | limit | fast_hot_low_supply | slow_devices_low_passives | fast_devices_high_passives |
 |---|---|---|---|---|
 | op-amp DC gain | 90 dB min | 151.5 dB | 161.1 dB | 159.3 dB |
 | differential margin | 55 deg min | 68.5 deg | 80.0 deg | 80.7 deg |
-| CMFB margin | 45 deg min | 80.0 deg | 90.5 deg | 88.0 deg |
+| CMFB margin (stability bench alone, commit e1db234) | 45 deg min | 63.5 deg | 69.8 deg | 69.0 deg |
 | auxiliary margins | 45 deg min | 63.4 deg | 58.4 deg | 63.3 deg |
 | error after trim at 27 C | 3 % max | 0.79 % | 2.05 % | 0.86 % |
 | error at -40 and 85 C, code held | 10 % max | 3.47 % | 5.04 % | 3.49 % |
