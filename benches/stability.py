@@ -16,9 +16,9 @@ INSTANCES = ["xlpf.xota1", "xlpf.xota2"]
 
 # One loop a line. "inside" is the instance path below the op-amp ("." for the op-amp itself)
 # and its nets take the flat names that extraction gives (net shunt of xauxp is xauxp_shunt).
-# Nets are comma-separated. "gates" breaks every MOS gate on the net whose drain and source are
-# both on other nets, so the same table breaks the schematic and the extracted netlist; "outside"
-# breaks an op-amp port from the network around it.
+# Nets are comma-separated. "gates" breaks the net at its MOS gate loads (Netlist.gate_loads), so
+# the same table breaks the schematic and the extracted netlist; "outside" breaks an op-amp port
+# from the network around it.
 LOOPS = """
 # name    group  break   inside  nets        loads
 diff      diff   dm      .       outp,outn   outside

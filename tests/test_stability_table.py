@@ -36,10 +36,18 @@ def test_garbled_table_line_fails(line, message):
         load_bench().read_table(line)
 
 
-def build_inner(case, bench):
+def build_case(case, bench, line):
     netlist = loopgain.Netlist((CASES / case).read_text(), case)
-    entry = bench.read_table("inner aux single xs g gates")[0]
+    entry = bench.read_table(line)[0]
     return netlist, bench.build(netlist, entry, "xtop.xamp", top="fbtop")
+
+
+def build_inner(case, bench):
+    return build_case(case, bench, "inner aux single xs g gates")
+
+
+def build_diode(case, bench):
+    return build_case(case, bench, "diode aux single . d gates")
 
 
 def test_gate_rule_picks_the_same_load_in_schematic_and_flat_netlist():
@@ -76,12 +84,6 @@ def test_schematic_and_flat_netlist_give_one_margin(tmp_path, needs_ngspice):
     assert_one_margin(results, 20)
 
 
-def build_diode(case, bench):
-    netlist = loopgain.Netlist((CASES / case).read_text(), case)
-    entry = bench.read_table("diode aux single . d gates")[0]
-    return netlist, bench.build(netlist, entry, "xtop.xamp", top="fbtop")
-
-
 @pytest.mark.parametrize("case", ["diode_load.spice", "diode_load_source_first.spice"])
 def test_gate_rule_keeps_every_diode_finger_on_the_driver_side(case):
     # extraction may name either diffusion of a finger first, so a diode can read drain on the rail
@@ -103,11 +105,8 @@ def test_diode_finger_written_source_first_gives_the_same_margin(tmp_path, needs
 ])
 def test_break_without_loads_fails(case, line, message):
     # a net whose only gate is its own diode has no load, and a net not in the netlist has none either
-    bench = load_bench()
-    netlist = loopgain.Netlist((CASES / case).read_text(), case)
-    entry = bench.read_table(line)[0]
     with pytest.raises(LoopError, match=message):
-        bench.build(netlist, entry, "xtop.xamp", top="fbtop")
+        build_case(case, load_bench(), line)
 
 
 # Codes

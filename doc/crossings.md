@@ -16,7 +16,7 @@ These figures come from `make crossings` on commit c64089f on 2026-12-25, with t
 |---|---|---|---|---|
 | op-amp DC gain | 90 dB min | 151.5 dB | 161.1 dB | 159.3 dB |
 | differential margin | 55 deg min | 68.5 deg | 80.0 deg | 80.7 deg |
-| CMFB margin (stability bench alone, commit e1db234) | 45 deg min | 63.5 deg | 69.8 deg | 69.0 deg |
+| CMFB margin (rerun, commit e1db234) | 45 deg min | 63.5 deg | 69.8 deg | 69.0 deg |
 | auxiliary margins | 45 deg min | 63.4 deg | 58.4 deg | 63.3 deg |
 | error after trim at 27 C | 3 % max | 0.79 % | 2.05 % | 0.86 % |
 | error at -40 and 85 C, code held | 10 % max | 3.47 % | 5.04 % | 3.49 % |

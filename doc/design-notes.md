@@ -185,7 +185,7 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 - 2026-12-25, check of the re-solve on the product: in a scratch copy whose command-bench decks carry `.options gminsteps=0 srcsteps=0`, all four AC analyses of the trim bench at slow_cold fell back, Newton from each fallback's state converged (285 nodes set), and every figure equalled that of the plain run, which converges by dynamic gmin stepping, to five digits (drift_error_pct 5.337 against 5.3373 %).
 - 2026-12-25, runs on commit 4328791 (`signoff sim signoff/estra.toml BENCH --corner CORNER -j 1`): model at slow_cold (model_gbw 29.62 MHz, model_f3db 0.272 %) and fast_hot (30.20 MHz, 0.402 %), opamp_gain at slow_cold with its 10 samples (lowest 122.1 dB), hd3 at slow_cold (-98.73 dBc), the model bench at slow_cold with the Miller fault (model_gbw missed at 117.22 MHz), and, for the open slow_cold items, cascade_stability (pm_diff_deg 99.51 deg, 3.1 minutes) and iq_ac with its 10 samples (largest gain difference 0.0317 dB on sample 9, phase 0.269 deg) at slow_cold: no log holds the transient fallback, and every operating point came from dynamic gmin stepping or source stepping. The I/Q samples no longer repeat the draws of the table above (sample 8 reads 0.0181 dB), most likely because the bank's new pfets take their own mismatch draws.
 - 2026-12-25, the CMFB loop was broken inside its own diode on the extracted op-amp. The stability bench took every MOS with its gate on the broken net and its drain elsewhere for a load, and Magic writes one finger of the CMFB diode xmcd source first (X163 vdd cmfb cmfb vdd), so that finger's gate went to the probe's load side and a third of the diode's transconductance was counted inside the loop. pm_cmfb read 88.3, 99.2 and 79.1 deg at tt, slow_cold and fast_hot in the CI run of commit 1225d5c, and the common-mode rows of the table under Stability at the bank's end codes came from the same break. Fix (commit c6d4109): a MOS is a load only when neither its drain nor its source is on the net. On the case in tests/cases (a two-finger diode with one finger written source first) the old rule read 105.4 deg against 87.0 deg for the same circuit written drain first. Listing the load terminals of every loop under both rules changed only x163:g of cmfb in the extracted op-amp. The clean-clone CI run of commit e1db234 reads pm_cmfb 68.8, 75.4 and 63.0 deg, OTA2 at code 0 at every corner, and every differential and auxiliary figure as in the run of commit 1225d5c (79.7, 94.9 and 68.1 deg, and 61.1, 61.2 and 62.0 deg). The stability bench at the three crossings, with the command that `make crossings` gives it (commit e1db234, 1577 to 1692 s each, no transient fallback), reads pm_cmfb 63.5, 69.8 and 69.0 deg, where `make crossings` of commit c64089f read 80.0, 90.5 and 88.0 deg, and its differential and auxiliary margins equal that run's. `make plots` on commit e1db234 took 54.7 minutes, beside those runs for its first half, and changed only the loop-gain plot.
-- 2026-12-25, the stability bench ran past its 20 minutes at tt on the machine of that fix (`signoff sim signoff/estra.toml stability --corner tt -j 1` on commit c6d4109, 35 of the 36 loops of code 6 done), where the table under Stability at the bank's end codes records 521 s. One AC run of its deck alone took 29 to 31 s, 24 s of it in the operating point's dynamic gmin stepping, with the old and the new break alike, and the trim bench at slow_cold took 63 s against 44 s recorded. Fix (commit e1db234): patience = 3 in signoff/estra.toml triples every bench time-out. In the clean-clone CI run of commit e1db234 the stability bench took 1582, 1701 and 1912 s at tt, slow_cold and fast_hot.
+- 2026-12-25, the stability bench ran past its 20 minutes at tt on the machine of that fix (`signoff sim signoff/estra.toml stability --corner tt -j 1` on commit c6d4109, 35 of the 36 loops of code 6 done), where the table under Stability at the bank's end codes records 521 s. One AC run of its deck alone took 29 to 31 s, 24 s of it in the operating point's dynamic gmin stepping, with the old and the new break alike, and the trim bench at slow_cold took 63 s against 44 s recorded. Fix (commit e1db234): patience = 3 in signoff/estra.toml triples every bench time-out. In the clean-clone CI run of commit e1db234 the stability bench took 1582, 1701 and 1912 s at tt, slow_cold and fast_hot, and five more benches ran past their own minutes at one corner or more (read from the times of each run folder's files): hd3 663 to 738 s against 10 minutes, model 305 to 311 s against 4, iq_crosstalk 403 and 454 s against 6, cascade_hd3 310 s at fast_hot against 5, and blocker 148 to 161 s against 2, so the whole machine is slower and the time-outs are raised together rather than one bench at a time.
 
 ## Planted faults
 
