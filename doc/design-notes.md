@@ -167,6 +167,7 @@ The third harmonic of the tone settles slowly. At fast_hot the last two periods 
 - 2026-12-25, whole .ci/run on a clean clone of commit cb5b21d (the code of 829793a, after the check and the nodeset were taken back): 868 s on 8 cores, 80 CPU-minutes, both configurations SIGNOFF PASS, and no log of its sign-off runs holds the transient fallback.
 - 2026-12-25, whole .ci/run on a clean clone of commit 69a5bc3 with an empty HOME, with the stability bench at three codes and the blocker bench: 1317 s (22 minutes) on 8 cores, 135 CPU-minutes, beside a one-core `make im3` for its first 4 minutes. signoff/estra_opamp.toml ended SIGNOFF PASS and every row of signoff/estra.toml was met (36 of 36 items), but its faults check failed, because the cascade fault's patch no longer applied to the resized design/estra_lpf4.spice, and a patch that does not apply is no catch. Fix: the patch was made again on the new file (commit 1225d5c); in a fault run of it the inner op-amp output reads 1.38 to 1.41 of full scale.
 - 2026-12-25, whole .ci/run on a clean clone of commit 1225d5c with an empty HOME: 1063 s (17.7 minutes) on 8 cores, 114 CPU-minutes, both configurations SIGNOFF PASS, every figure equal to that of the run of commit 69a5bc3, the cascade fault caught (inner op-amp output 1.38 to 1.41 of full scale), and no log of its sign-off runs holds the transient fallback.
+- 2026-12-26, whole .ci/run on a clean clone of commit c3cacac with an empty HOME, with patience = 3: 2989 s (49.8 minutes) on 8 cores, 307 CPU-minutes, both configurations SIGNOFF PASS, its values.csv equal line for line to that of the run of commit e1db234 (48.1 minutes), and no log of its sign-off runs holds the transient fallback.
 
 ## Measurement code
 
